@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reading and by small numerical models of
+the loop, and a second reading of the plan and the specification followed. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row marked pending names the part that will cover it; that part is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One DAC unit drives 0.6 V differential, a quantizer unit is 0.1 V. Sized without that
+       factor the loop gains come out six times too large and the NTF has a pole near z = -7.24.
+     - serious
+     - The factor 6 is in k1 and kd, Rz/Ru2 = c0/6, and the ladder spans VREFP - VREFN.
+     - ``tests/test_loop.py`` rebuilds the NTF from the chosen R and C values and shows the
+       pole without the factor; rows convert_tt and convert.
+   * - R2
+     - Correcting the output with the unit errors alone leaves (1 - G) eps, only 17 dB down
+       at 320 kHz.
+     - serious
+     - Y_CAL = y + g * eps, through the outer-DAC-to-code response.
+     - Pending: the correction in coutrim_cal and the model (row cal_loss_2pct).
+   * - R3
+     - Averaging from a reset value of zero, and too few frames, leave too much unit error.
+     - serious
+     - A valid bit loads the first estimate, later ones are averaged, and the model
+       calibrates for eight frames.
+     - Pending: the correlator and error store, the model (rows sndr_cal, cal_loss_2pct).
+   * - R4
+     - The short-record SNDR moved 16 dB with the input's start phase.
+     - moderate
+     - The modulator bench starts the sine at phase 0 at t = 0 with the integrators reset,
+       and the post script also reports the ideal loop's figure for the same record.
+     - ``tests/test_measure.py`` (ideal loop record) and ``tests/test_modulator_post.py``;
+       bench modulator.
+   * - R5
+     - The logic sampling CODE on the edge that changes it scales each estimate.
+     - serious
+     - CODE comes from the latch pairs, which change on the falling edge, and the logic
+       takes it on the rising edge.
+     - The whole-modulator run, where the co-simulated logic reads CODE from the latch
+       pairs (row swap_path). The flow's constraint on CODE is pending with the flow.
+   * - R6
+     - An overloaded loop writes an estimate of zero.
+     - serious
+     - A set with four cycles at full scale is discarded.
+     - Pending: the correlator and its logic-bench case.
+   * - R7
+     - With SEL = 0 the swap bit was undefined.
+     - serious
+     - SWAP is held at 0 while SEL is 0, and dac_select parks the spare when SEL is 0.
+     - Bench dac_select drives every SEL and SWAP pair (row select_decode);
+       ``tests/test_sequencer.py`` checks the RTL against the sequencer model.
+   * - R8
+     - A one-time RC trim cannot hold over temperature.
+     - moderate
+     - A 4-bit bank, the code recomputed from the kit's R and C at each corner and
+       temperature. The binary bank's largest step is 5.3%, above the planned 4.5%.
+     - Bench rc_trim at tt, slow and fast, each at -20 C and 105 C (row trim_residual);
+       the model at plus and minus the residual is pending.
+   * - R9
+     - A sinc3 of 32 needs 94 input samples, so a record without warm-up fits filter
+       outputs that reach before it.
+     - serious
+     - 96 warm-up cycles and 256 record cycles; the measurement refuses a fit whose window
+       starts before the record.
+     - ``tests/test_measure.py``; bench modulator.
+   * - R10
+     - The CI time did not close at 30 minutes.
+     - moderate
+     - The budget counts 240 CPU-minutes, about 35 minutes on 8 cores.
+     - The CPU time of each bench and the CI wall time are recorded in ``doc/cpu_time.rst``.
+   * - R11
+     - The planned comparator fault could catch nothing.
+     - moderate
+     - The fault goes in the +0.2 V comparator.
+     - Pending: the fault entry comes with the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - No transistor bench exercised SEL and SWAP, so a swap applied a cycle late would pass
+       every row while calibration corrects nothing.
+     - serious
+     - SWAP launched at rising edge n acts at falling edge n, with the decision of edge n,
+       which the logic reads as CODE at edge n + 1. The modulator bench runs with the
+       sequencer at unit 1 and checks every cycle's select, swap, parked unit and spare data
+       against the sequencer model.
+     - Row swap_path at every corner; ``tests/test_modulator_post.py`` plants a late swap.
+   * - C2
+     - The model has linear integrators, so OTA1 distortion that costs 6 dB would pass
+       every row.
+     - serious
+     - The model takes OTA1's nonlinearity from a block bench at each corner.
+     - Pending: the model.
+   * - C3
+     - A bias loop that never starts has settled at once, so the start-up row passes a dead
+       chip.
+     - serious
+     - The start-up bench ramps from a discharged state, fast and slow, and also reports
+       the deviation of each final current and reference from its design value.
+     - Bench startup (rows startup and startup_final).
+   * - C4
+     - Supply rejection at four units high and three low hides reference ripple that a DC
+       input near full scale sees.
+     - moderate
+     - Project rows at six high and one low, and one high and six low, with the same 50 dB.
+     - Bench psr_codes (rows psr_six_high, psr_one_high).
+   * - C5
+     - Pausing calibration and resuming replaced the averaged errors with one noisy
+       estimate.
+     - moderate
+     - Valid bits and frame counts clear only at reset; CAL_EN rising resumes averaging.
+     - Pending: the correlator and its pause-and-resume logic-bench case.

@@ -1,0 +1,23 @@
+"""Component values chosen for the loop filter, per side."""
+
+CLOCK_HZ = 20.48e6
+PERIOD = 1.0 / CLOCK_HZ
+OSR = 32
+
+VREFP = 1.2
+VREFN = 0.6
+VCM = 0.9
+QUANTIZER_UNIT = 0.1                          # V differential
+FULL_SCALE_PEAK = 0.8                         # V differential
+UNITS = 7
+
+R_IN = 30e3
+R_U1 = 5.25 * R_IN
+C_1 = 2.657e-12
+R_2 = 48.16e3
+C_2 = 1.000e-12
+R_Z = 31.04e3
+R_U2 = 290.5e3
+
+NTF_POLE_RADIUS = 0.5
+NTF_POLE_ANGLE = 1.0                          # rad
