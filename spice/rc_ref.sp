@@ -1,0 +1,48 @@
+* RC TRIM REFERENCE
+.param rc_code = 6
+.param rc_bit0 = {rc_code - 2*floor(rc_code/2)}
+.param rc_bit1 = {floor(rc_code/2) - 2*floor(rc_code/4)}
+.param rc_bit2 = {floor(rc_code/4) - 2*floor(rc_code/8)}
+.param rc_bit3 = {floor(rc_code/8)}
+
+* reference devices, both ends held at VCM
+vrc_r rc_r 0 dc 0.9 ac 1
+vrc_rm rc_rm 0 dc 0.9
+xrc_r rc_r rc_rm 0 sky130_fd_pr__res_high_po w=0.69 l=62.58 mult=1 m=1 ; same geometry as Rin
+vrc_c rc_c 0 dc 0.9 ac 1
+vrc_cm rc_cm 0 dc 0.9
+xrc_c rc_c rc_cm sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34 mf=1 m=1 ; twin of the fixed cap of cap_bank2
+
+* trim levels on nets rc_t0 to rc_t3
+vrc_t0 rc_t0_drive 0 {vdd*rc_bit0}
+vrc_t1 rc_t1_drive 0 {vdd*rc_bit1}
+vrc_t2 rc_t2_drive 0 {vdd*rc_bit2}
+vrc_t3 rc_t3_drive 0 {vdd*rc_bit3}
+rrc_t0 rc_t0_drive rc_t0 1k
+rrc_t1 rc_t1_drive rc_t1 1k
+rrc_t2 rc_t2_drive rc_t2 1k
+rrc_t3 rc_t3_drive rc_t3 1k
+
+* This block runs before the including deck's own .control, so that deck starts with the code in place.
+* Nominal RC is 30 kOhm times 759.8 fF, both at tt and 27 C. Bank levels are (19 + code)/25 of nominal.
+.control
+ac lin 1 1meg 1meg
+let rc_r = 1/real(i(vrc_rm))
+let rc_c = imag(i(vrc_cm))/(2*pi*1e6)
+if rc_r <= 0 or rc_c <= 0
+  echo "rc_ref: reference measurement failed"
+  quit 1
+end
+let rc_x = rc_r*rc_c/(30e3*759.8e-15)
+let rc_k = floor(25/rc_x - 19 + 0.5)
+if rc_k < 0
+  let rc_k = 0
+end
+if rc_k > 15
+  let rc_k = 15
+end
+set rc_sel = $&rc_k
+set rc_ratio = $&rc_x
+alterparam rc_code = $rc_sel
+reset
+.endc
