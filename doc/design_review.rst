@@ -67,7 +67,9 @@ First review
      - A one-time RC trim cannot hold over temperature.
      - moderate
      - A 4-bit bank, the code recomputed from the kit's R and C at each corner and
-       temperature. The binary bank's largest step is 5.3%, above the planned 4.5%.
+       temperature. The binary bank's largest step is 5.3%, above the planned 4.5%, and
+       the worst residual is 2.74% at slow, -20 C, so the model must take the measured
+       residual plus drift rather than 4%.
      - Bench rc_trim at tt, slow and fast, each at -20 C and 105 C (row trim_residual);
        the model at plus and minus the residual is pending.
    * - R9
@@ -127,7 +129,8 @@ Second review
        input near full scale sees.
      - moderate
      - Project rows at six high and one low, and one high and six low, with the same 50 dB.
-     - Bench psr_codes (rows psr_six_high, psr_one_high).
+     - Bench psr_codes (rows psr_six_high, psr_one_high). The case holds: both rows read
+       26.2 dB at slow, 105 C against 50, and stay pending until the VREFP buffer is fixed.
    * - C5
      - Pausing calibration and resuming replaced the averaged errors with one noisy
        estimate.
