@@ -8,9 +8,9 @@ CONFIG := signoff/coutrim.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl modulator test check clean
+.PHONY: all deps netlists rtl layout layout-png modulator test check long-record crossed clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 deps: build/deps.stamp
 
@@ -31,6 +31,24 @@ build/rtl/coutrim_cal_cosim.so: rtl/coutrim_cal_cosim.v rtl/coutrim_cal.sv
 
 netlists: $(NETLISTS)
 
+# Drawn cells; the GDS stays in build/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dac_core.gds
+
+build/layout/dac_core.gds: layout/dac_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dac_core.log 2>&1 \
+		|| { tail -20 build/layout/dac_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/dac_core.log; echo "no $@"; exit 1; }
+
+# Picture of the drawn core for the documents; committed, made again by hand after a layout change
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/dac_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/dac_core_layout.png 560 860
+
 # xschem needs its user folder, and memory undo keeps parallel runs apart
 build/xschem/%.spice: cells/%.sch | build/xschem
 	@mkdir -p $(HOME)/.xschem
@@ -49,6 +67,29 @@ test: deps all
 
 check: deps all
 	signoff run $(CONFIG)
+
+# Whole modulator over a long record at tt and slow, about two hours a corner; never part of CI
+LONG_CYCLES ?= 2048
+LONG_WARMUP ?= 96
+LONG_TONE_BIN ?= 7
+LONG_CORNERS ?= tt,slow
+
+long-record: deps all
+	signoff sim benches/long_record.toml long_record --corner $(LONG_CORNERS) -j 2 --out build/long_record \
+		--at cycles=$(LONG_CYCLES) --at warmup=$(LONG_WARMUP) --at tone_bin=$(LONG_TONE_BIN)
+
+# Each block's shortest bench once at three crossed corners of corners/crossed.toml; never part of CI
+CROSSED_BENCHES ?= ota1_loop ota2_loop bias_loops startup rc_trim comparator dac_units dac_select psr
+CROSSED_CORNERS ?= ss_cold_low_rc:-20 ff_hot_low_vdd:105 ff_cold_high_rc:-20
+
+crossed: deps all
+	@mkdir -p build/crossed
+	@failed=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		name=$${corner%%:*}; temp=$${corner##*:}; log=build/crossed/$$bench.$$name.log; \
+		signoff sim corners/crossed.toml $$bench --corner $$name --at temp=$$temp --samples 0 -j 2 \
+			--out build/crossed/sim > $$log 2>&1 || { failed=1; echo "$$bench $$name failed, see $$log"; }; \
+		grep -h "^$$bench \|^row " $$log; \
+	done; done; exit $$failed
 
 clean:
 	rm -rf build

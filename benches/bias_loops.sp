@@ -29,37 +29,37 @@ XD IN IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 .subckt open_vi VDDA VSSA INJ RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
-Xcore VREF VHALF RET SENSE PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
+Xcore VREF VHALF VQ NF RET SENSE PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
 Lbreak RET SENSE 1G
 Cinject INJ SENSE 1
-Xbufp FB VHALF VREFP PB PT VDDA VSSA refbuf
-Xbufn VREFN VHALF VREFN PB PT VDDA VSSA refbuf
-Xdiv VREFP VREFN FB VCM VSSA bias_divider
+Xbufp FBP VHALF VREFP PB NF VREF VDDA VSSA refbuf
+Xbufn FBN VQ VREFN PB NF VREF VDDA VSSA refbuf
+Xdiv VREFP VREFN FBP FBN VCM VSSA bias_divider
 Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
 .subckt open_p VDDA VSSA INJ RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
-Xcore VREF VHALF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
-Xbufp SENSE VHALF VREFP PB PT VDDA VSSA refbuf
+Xcore VREF VHALF VQ NF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
+Xbufp SENSE VHALF VREFP PB NF VREF VDDA VSSA refbuf
 Lbreak RET SENSE 1G
 Cinject INJ SENSE 1
-Xbufn VREFN VHALF VREFN PB PT VDDA VSSA refbuf
-Xdiv VREFP VREFN RET VCM VSSA bias_divider
+Xbufn FBN VQ VREFN PB NF VREF VDDA VSSA refbuf
+Xdiv VREFP VREFN RET FBN VCM VSSA bias_divider
 Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
 .subckt open_n VDDA VSSA INJ RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
-Xcore VREF VHALF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
-Xbufp FB VHALF VREFP PB PT VDDA VSSA refbuf
-Xbufn SENSE VHALF RET PB PT VDDA VSSA refbuf
+Xcore VREF VHALF VQ NF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
+Xbufp FBP VHALF VREFP PB NF VREF VDDA VSSA refbuf
+Xbufn SENSE VQ VREFN PB NF VREF VDDA VSSA refbuf
 Lbreak RET SENSE 1G
 Cinject INJ SENSE 1
-Xdiv VREFP RET FB VCM VSSA bias_divider
-Xload VREFP RET VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
+Xdiv VREFP VREFN FBP RET VCM VSSA bias_divider
+Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
 Vdd vdda 0 {vdd}

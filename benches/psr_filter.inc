@@ -2,14 +2,25 @@
 
 .param ones = 4
 .param vin_ac = 1
-.param vdd_ac = 0
+.param vdd_ac = 1
 
 * SUPPLY, REFERENCE AND INPUT
 VDDA vdda 0 dc {vdd} ac {vdd_ac}
 VBG vbg 0 1.2
 RBG vbg vref 1k                               $ bandgap output impedance
-VINP inp_src 0 dc 0.9 ac {vin_ac / 2}
-VINN inn_src 0 dc 0.9 ac {-vin_ac / 2}
+VINP inp_dc 0 0.9
+VINN inn_dc 0 0.9
+EINP inp_src inp_dc notch 0 0.5
+EINN inn_src inn_dc notch 0 -0.5
+
+* INPUT TONE
+* The input tone drives the sources above through a bench-only series LC notch tuned to
+* 300 kHz. One .ac run then carries both tones: at 300 kHz the output holds the supply
+* response alone, and the input response is read 30 Hz higher.
+VTONE tone 0 dc 0 ac {vin_ac}
+RTONE tone notch 1
+LNOTCH notch tank 1
+CNOTCH tank 0 {1 / (39.47841760435743 * 300k * 300k)}     $ 4 pi^2 written out
 RINP inp_src vinp 50
 RINN inn_src vinn 50
 CVCM vcm 0 2p                                 $ input driver's sense input and wire

@@ -6,6 +6,8 @@ S {}
 E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=VREF}
 C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=VHALF}
+C {devices/opin.sym} -400 -340 0 0 {name=p18 lab=VQ}
+C {devices/opin.sym} -400 -300 0 0 {name=p19 lab=NF}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=X}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=XS}
 C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=PB}
@@ -44,20 +46,20 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=PT}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l7 sig_type=std_logic lab=VSSA}
 T {550 kOhm from the supply, so no start-up circuit} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=RH1 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l8 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=RH1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l8 sig_type=std_logic lab=VH3}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l9 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=VSSA}
-T {600 kOhm, 1 uA from VREF} 600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RH2 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+T {four 300 kOhm segments, 1 uA from VREF} 600 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RH2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l11 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 960 30 0 1 {name=l12 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 960 30 0 1 {name=l12 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l13 sig_type=std_logic lab=VSSA}
-T {matched to RH1} 920 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CH model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {RH2 and RH3 match RH1, VQ = VREF/4 for the VREFN driver} 920 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CH model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l14 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-T {filters VREF, 0.5 us} 1240 50 0 0 0.2 0.2 {}
+T {5.4 pF, 1.6 us with the divider, keeps the drivers' input coupling off VHALF} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MTAIL
 W=4
 L=4
@@ -107,7 +109,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 340 290 0 1 {name=l24 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 340 290 0 1 {name=l24 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l25 sig_type=std_logic lab=XS}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l26 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 340 260 0 1 {name=l27 sig_type=std_logic lab=TAIL}
@@ -143,13 +145,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l32 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l32 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l33 sig_type=std_logic lab=DIODE}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l34 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l35 sig_type=std_logic lab=VSSA}
 T {same as MLA} 920 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 260 0 0 {name=CY model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l36 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l36 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l37 sig_type=std_logic lab=VSSA}
 T {dominant pole of the V-to-I loop} 1240 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=MT
@@ -166,7 +168,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l38 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l40 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l41 sig_type=std_logic lab=VSSA}
 T {lvt keeps Y inside the pair range} 1560 310 0 0 0.2 0.2 {}
@@ -430,3 +432,34 @@ C {devices/capa.sym} 320 1560 0 0 {name=CW_IB_C7 m=1 value=10f}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l116 sig_type=std_logic lab=IB_C7}
 C {devices/lab_pin.sym} 320 1590 0 1 {name=l117 sig_type=std_logic lab=VSSA}
 T {wire estimate} 280 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 -260 0 0 {name=RH3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 -290 0 1 {name=l118 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 960 -230 0 1 {name=l119 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 940 -260 0 0 {name=l120 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -260 0 0 {name=CQ model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -290 0 1 {name=l121 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1280 -230 0 1 {name=l122 sig_type=std_logic lab=VSSA}
+T {same as CH} 1240 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 -260 0 0 {name=CW_VQ
+m=1
+value=10f}
+C {devices/lab_pin.sym} 1600 -290 0 1 {name=l123 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1600 -230 0 1 {name=l124 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 640 -260 0 0 {name=RH4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 -290 0 1 {name=l125 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 640 -230 0 1 {name=l126 sig_type=std_logic lab=VH3}
+C {devices/lab_pin.sym} 620 -260 0 0 {name=l127 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 1920 -260 0 0 {name=RNF W=0.35 L=550 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 -290 0 1 {name=l128 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l129 sig_type=std_logic lab=NF}
+C {devices/lab_pin.sym} 1900 -260 0 0 {name=l130 sig_type=std_logic lab=VSSA}
+T {NG filtered for the reference drivers' pull-up, 60 kHz with CNF} 1880 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -260 0 0 {name=CNF model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -290 0 1 {name=l131 sig_type=std_logic lab=NF}
+C {devices/lab_pin.sym} 2240 -230 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 2560 -260 0 0 {name=CW_NF
+m=1
+value=20f}
+C {devices/lab_pin.sym} 2560 -290 0 1 {name=l133 sig_type=std_logic lab=NF}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l134 sig_type=std_logic lab=VSSA}
+T {wire estimate, to both drivers} 2520 -210 0 0 0.2 0.2 {}

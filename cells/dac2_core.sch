@@ -24,20 +24,20 @@ C {devices/iopin.sym} -600 -160 0 0 {name=p17 lab=OUTP}
 C {devices/iopin.sym} -600 -120 0 0 {name=p18 lab=OUTN}
 C {devices/iopin.sym} -600 -80 0 0 {name=p19 lab=VDDA}
 C {devices/iopin.sym} -600 -40 0 0 {name=p20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRPN1
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MRPN1
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l1 sig_type=std_logic lab=RP1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l2 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l3 sig_type=std_logic lab=VREFN}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-T {W=4: 0.4 k at VREFN} 1260 -10 0 0 0.2 0.2 {}
-T {W=12: 0.75 k at VREFP, only 0.6 V of drive} 1260 -210 0 0 0.2 0.2 {}
+T {lvt W=12: 0.16 k at VREFN, 0.06% of the unit, so the VDDA gate level hardly moves it} 1260 -10 0 0 0.2 0.2 {}
+T {W=12, well on VREFP: gate at VSSA and body on VREFP, nothing from VDDA} 1260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MRPP1
 W=12
 L=0.15
@@ -49,13 +49,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l5 sig_type=std_logic lab=RP1}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l6 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l7 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MRNN1
-W=4
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l8 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MRNN1
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l9 sig_type=std_logic lab=RN1}
@@ -73,7 +73,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l13 sig_type=std_logic lab=RN1}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l14 sig_type=std_logic lab=DB1}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l15 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 1720 -200 0 0 {name=l16 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1720 -200 0 0 {name=l16 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RUP1
 W=0.35
 L=290.4
@@ -104,12 +104,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 1350 470 0 0 {name=l25 sig_type=std_logic lab=DB1}
 C {devices/lab_pin.sym} 1350 530 0 0 {name=l26 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MRPN2
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=MRPN2
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=RP2}
@@ -127,13 +127,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l31 sig_type=std_logic lab=RP2}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l32 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l33 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 2420 -200 0 0 {name=l34 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=MRNN2
-W=4
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l34 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 0 0 0 {name=MRNN2
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2920 -30 0 0 {name=l35 sig_type=std_logic lab=RN2}
@@ -151,7 +151,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2920 -170 0 0 {name=l39 sig_type=std_logic lab=RN2}
 C {devices/lab_pin.sym} 2880 -200 0 0 {name=l40 sig_type=std_logic lab=DB2}
 C {devices/lab_pin.sym} 2920 -230 0 0 {name=l41 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 2920 -200 0 0 {name=l42 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2920 -200 0 0 {name=l42 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RUP2
 W=0.35
 L=290.4
@@ -180,12 +180,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 2550 470 0 0 {name=l51 sig_type=std_logic lab=DB2}
 C {devices/lab_pin.sym} 2550 530 0 0 {name=l52 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MRPN3
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MRPN3
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l53 sig_type=std_logic lab=RP3}
@@ -203,13 +203,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3620 -170 0 0 {name=l57 sig_type=std_logic lab=RP3}
 C {devices/lab_pin.sym} 3580 -200 0 0 {name=l58 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 3620 -230 0 0 {name=l59 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 3620 -200 0 0 {name=l60 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 0 0 0 {name=MRNN3
-W=4
+C {devices/lab_pin.sym} 3620 -200 0 0 {name=l60 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 0 0 0 {name=MRNN3
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4120 -30 0 0 {name=l61 sig_type=std_logic lab=RN3}
@@ -227,7 +227,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 4120 -170 0 0 {name=l65 sig_type=std_logic lab=RN3}
 C {devices/lab_pin.sym} 4080 -200 0 0 {name=l66 sig_type=std_logic lab=DB3}
 C {devices/lab_pin.sym} 4120 -230 0 0 {name=l67 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 4120 -200 0 0 {name=l68 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 4120 -200 0 0 {name=l68 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 3600 300 0 0 {name=RUP3
 W=0.35
 L=290.4
@@ -256,12 +256,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 3750 470 0 0 {name=l77 sig_type=std_logic lab=DB3}
 C {devices/lab_pin.sym} 3750 530 0 0 {name=l78 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=MRPN4
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 0 0 0 {name=MRPN4
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l79 sig_type=std_logic lab=RP4}
@@ -279,13 +279,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 4820 -170 0 0 {name=l83 sig_type=std_logic lab=RP4}
 C {devices/lab_pin.sym} 4780 -200 0 0 {name=l84 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 4820 -230 0 0 {name=l85 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 4820 -200 0 0 {name=l86 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 0 0 0 {name=MRNN4
-W=4
+C {devices/lab_pin.sym} 4820 -200 0 0 {name=l86 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5300 0 0 0 {name=MRNN4
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 5320 -30 0 0 {name=l87 sig_type=std_logic lab=RN4}
@@ -303,7 +303,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 5320 -170 0 0 {name=l91 sig_type=std_logic lab=RN4}
 C {devices/lab_pin.sym} 5280 -200 0 0 {name=l92 sig_type=std_logic lab=DB4}
 C {devices/lab_pin.sym} 5320 -230 0 0 {name=l93 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 5320 -200 0 0 {name=l94 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 5320 -200 0 0 {name=l94 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 4800 300 0 0 {name=RUP4
 W=0.35
 L=290.4
@@ -332,12 +332,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 4950 470 0 0 {name=l103 sig_type=std_logic lab=DB4}
 C {devices/lab_pin.sym} 4950 530 0 0 {name=l104 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 0 0 0 {name=MRPN5
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 0 0 0 {name=MRPN5
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 6020 -30 0 0 {name=l105 sig_type=std_logic lab=RP5}
@@ -355,13 +355,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 6020 -170 0 0 {name=l109 sig_type=std_logic lab=RP5}
 C {devices/lab_pin.sym} 5980 -200 0 0 {name=l110 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 6020 -230 0 0 {name=l111 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 6020 -200 0 0 {name=l112 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 0 0 0 {name=MRNN5
-W=4
+C {devices/lab_pin.sym} 6020 -200 0 0 {name=l112 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 0 0 0 {name=MRNN5
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 6520 -30 0 0 {name=l113 sig_type=std_logic lab=RN5}
@@ -379,7 +379,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 6520 -170 0 0 {name=l117 sig_type=std_logic lab=RN5}
 C {devices/lab_pin.sym} 6480 -200 0 0 {name=l118 sig_type=std_logic lab=DB5}
 C {devices/lab_pin.sym} 6520 -230 0 0 {name=l119 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 6520 -200 0 0 {name=l120 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 6520 -200 0 0 {name=l120 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 6000 300 0 0 {name=RUP5
 W=0.35
 L=290.4
@@ -408,12 +408,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 6150 470 0 0 {name=l129 sig_type=std_logic lab=DB5}
 C {devices/lab_pin.sym} 6150 530 0 0 {name=l130 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=MRPN6
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 0 0 0 {name=MRPN6
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 7220 -30 0 0 {name=l131 sig_type=std_logic lab=RP6}
@@ -431,13 +431,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 7220 -170 0 0 {name=l135 sig_type=std_logic lab=RP6}
 C {devices/lab_pin.sym} 7180 -200 0 0 {name=l136 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 7220 -230 0 0 {name=l137 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 7220 -200 0 0 {name=l138 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 7700 0 0 0 {name=MRNN6
-W=4
+C {devices/lab_pin.sym} 7220 -200 0 0 {name=l138 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7700 0 0 0 {name=MRNN6
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 7720 -30 0 0 {name=l139 sig_type=std_logic lab=RN6}
@@ -455,7 +455,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 7720 -170 0 0 {name=l143 sig_type=std_logic lab=RN6}
 C {devices/lab_pin.sym} 7680 -200 0 0 {name=l144 sig_type=std_logic lab=DB6}
 C {devices/lab_pin.sym} 7720 -230 0 0 {name=l145 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 7720 -200 0 0 {name=l146 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 7720 -200 0 0 {name=l146 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 7200 300 0 0 {name=RUP6
 W=0.35
 L=290.4
@@ -484,12 +484,12 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 7350 470 0 0 {name=l155 sig_type=std_logic lab=DB6}
 C {devices/lab_pin.sym} 7350 530 0 0 {name=l156 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 8400 0 0 0 {name=MRPN7
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8400 0 0 0 {name=MRPN7
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 8420 -30 0 0 {name=l157 sig_type=std_logic lab=RP7}
@@ -507,13 +507,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 8420 -170 0 0 {name=l161 sig_type=std_logic lab=RP7}
 C {devices/lab_pin.sym} 8380 -200 0 0 {name=l162 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 8420 -230 0 0 {name=l163 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 8420 -200 0 0 {name=l164 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 8900 0 0 0 {name=MRNN7
-W=4
+C {devices/lab_pin.sym} 8420 -200 0 0 {name=l164 sig_type=std_logic lab=VREFP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8900 0 0 0 {name=MRNN7
+W=12
 L=0.15
-nf=1
+nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 8920 -30 0 0 {name=l165 sig_type=std_logic lab=RN7}
@@ -531,7 +531,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 8920 -170 0 0 {name=l169 sig_type=std_logic lab=RN7}
 C {devices/lab_pin.sym} 8880 -200 0 0 {name=l170 sig_type=std_logic lab=DB7}
 C {devices/lab_pin.sym} 8920 -230 0 0 {name=l171 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 8920 -200 0 0 {name=l172 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 8920 -200 0 0 {name=l172 sig_type=std_logic lab=VREFP}
 C {sky130_fd_pr/res_high_po.sym} 8400 300 0 0 {name=RUP7
 W=0.35
 L=290.4

@@ -31,18 +31,36 @@ XCORE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7
 * WIRE ESTIMATES
 CWCK CK VSSA 40f $ clock spine past sixteen latch pairs, 400 um
 CWCKB CKB VSSA 40f
-CWQ1 Q1 VSSA 20f  $ to the inner DAC and the CODE pins, 200 um
-CWQ2 Q2 VSSA 20f
-CWQ3 Q3 VSSA 20f
-CWQ4 Q4 VSSA 20f
-CWQ5 Q5 VSSA 20f
-CWQ6 Q6 VSSA 20f
-CWQ7 Q7 VSSA 20f
-CWQB1 QB1 VSSA 20f
-CWQB2 QB2 VSSA 20f
-CWQB3 QB3 VSSA 20f
-CWQB4 QB4 VSSA 20f
-CWQB5 QB5 VSSA 20f
-CWQB6 QB6 VSSA 20f
-CWQB7 QB7 VSSA 20f
+CWQ0 Q0 VSSA 5f   $ spare's latch pair to the core's gate pins, 50 um
+CWQB0 QB0 VSSA 5f
+CWQ1 Q1 VSSA 25f  $ to the inner DAC, the CODE pins and the core, 250 um
+CWQ2 Q2 VSSA 25f
+CWQ3 Q3 VSSA 25f
+CWQ4 Q4 VSSA 25f
+CWQ5 Q5 VSSA 25f
+CWQ6 Q6 VSSA 25f
+CWQ7 Q7 VSSA 25f
+CWQB1 QB1 VSSA 25f
+CWQB2 QB2 VSSA 25f
+CWQB3 QB3 VSSA 25f
+CWQB4 QB4 VSSA 25f
+CWQB5 QB5 VSSA 25f
+CWQB6 QB6 VSSA 25f
+CWQB7 QB7 VSSA 25f
+CWPK0 PK0 VSSA 5f  $ park latch pairs to the core's gate pins, 50 um
+CWPK1 PK1 VSSA 5f
+CWPK2 PK2 VSSA 5f
+CWPK3 PK3 VSSA 5f
+CWPK4 PK4 VSSA 5f
+CWPK5 PK5 VSSA 5f
+CWPK6 PK6 VSSA 5f
+CWPK7 PK7 VSSA 5f
+CWPKB0 PKB0 VSSA 5f
+CWPKB1 PKB1 VSSA 5f
+CWPKB2 PKB2 VSSA 5f
+CWPKB3 PKB3 VSSA 5f
+CWPKB4 PKB4 VSSA 5f
+CWPKB5 PKB5 VSSA 5f
+CWPKB6 PKB6 VSSA 5f
+CWPKB7 PKB7 VSSA 5f
 .ends

@@ -6,9 +6,9 @@ from coutrim import design, loop
 
 def test_target_coefficients():
     c0, c1, c2 = loop.target_coefficients()
-    assert c0 == pytest.approx(0.641, abs=1e-3)
-    assert c1 == pytest.approx(1.460, abs=1e-3)
-    assert c2 == pytest.approx(0.710, abs=1e-3)
+    assert c0 == pytest.approx(0.743, abs=1e-3)
+    assert c1 == pytest.approx(1.733, abs=1e-3)
+    assert c2 == pytest.approx(0.983, abs=1e-3)
 
 
 def test_components_rebuild_the_target_ntf():
@@ -18,7 +18,7 @@ def test_components_rebuild_the_target_ntf():
     assert len(main) == 2
     assert np.abs(main) == pytest.approx([design.NTF_POLE_RADIUS] * 2, abs=0.005)
     assert sorted(np.abs(np.angle(main))) == pytest.approx([design.NTF_POLE_ANGLE] * 2, abs=0.01)
-    assert loop.ntf_response(*gains, 0.5) == pytest.approx(2.25, abs=0.05)
+    assert loop.ntf_response(*gains, 0.5) == pytest.approx(2.64, abs=0.05)
 
 
 def test_ntf_has_double_zero_at_dc():
@@ -30,10 +30,10 @@ def test_ntf_has_double_zero_at_dc():
 
 def test_unit_drive_factor_is_needed():
     # Sized without the factor 6 between a DAC unit and a quantizer unit, the DAC gains come out
-    # six times too large and the loop has a pole near z = -7.24.
+    # six times too large and the loop has a pole near z = -8.79.
     k1, k2, kd, tz = loop.gains_from_components()
     poles = loop.ntf_poles(6.0 * k1, k2, 6.0 * kd, tz)
-    assert np.max(np.abs(poles)) == pytest.approx(7.24, abs=0.05)
+    assert np.max(np.abs(poles)) == pytest.approx(8.79, abs=0.05)
 
 
 def test_coefficients_follow_rc():

@@ -84,3 +84,55 @@ def test_bits_refuse_middle_levels():
 def test_sample_at_outside_record():
     with pytest.raises(ValueError):
         measure.sample_at([0.0, 1.0], [0.0, 1.0], [1.5])
+
+
+# LONG RECORD
+LONG = 4096
+BAND = LONG // 64
+BIN = 17
+
+
+def long_tones(amplitude, spur, spur_bin):
+    n = np.arange(LONG)
+    return amplitude * np.sin(2 * np.pi * BIN * n / LONG + 0.3) + spur * np.sin(2 * np.pi * spur_bin * n / LONG + 1.1)
+
+
+def test_long_known_sndr():
+    figure = measure.sndr_long(long_tones(4.0, 0.004, 3 * BIN), BIN, BAND)
+    assert figure == pytest.approx(60.0, abs=0.01)
+
+
+def test_long_amplitude_doubled_gains_six_db():
+    single = measure.sndr_long(long_tones(2.0, 0.004, 3 * BIN), BIN, BAND)
+    double = measure.sndr_long(long_tones(4.0, 0.004, 3 * BIN), BIN, BAND)
+    assert double - single == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+def test_long_spur_outside_band_is_ignored():
+    inside = measure.sndr_long(long_tones(4.0, 0.004, BAND - 3), BIN, BAND)
+    outside = measure.sndr_long(long_tones(4.0, 0.4, BAND + 9) + long_tones(0.0, 0.004, BAND - 3), BIN, BAND)
+    assert inside == pytest.approx(60.0, abs=0.01)
+    assert outside == pytest.approx(60.0, abs=0.1)
+
+
+def test_long_offset_is_ignored():
+    assert measure.sndr_long(long_tones(4.0, 0.004, 3 * BIN) + 0.5, BIN, BAND) == pytest.approx(60.0, abs=0.01)
+
+
+def test_long_tone_must_be_in_band():
+    record = long_tones(4.0, 0.004, 3 * BIN)
+    with pytest.raises(ValueError):
+        measure.sndr_long(record, BAND, BAND)
+    with pytest.raises(ValueError):
+        measure.sndr_long(record, 1, BAND)
+    with pytest.raises(ValueError):
+        measure.sndr_long(record, BIN, LONG // 2)
+
+
+def test_long_broken_or_clean_record_fails():
+    broken = long_tones(4.0, 0.004, 3 * BIN)
+    broken[100] = np.inf
+    with pytest.raises(ValueError):
+        measure.sndr_long(broken, BIN, BAND)
+    with pytest.raises(ValueError):
+        measure.sndr_long(long_tones(4.0, 0.0, 3 * BIN), BIN, BAND)

@@ -14,10 +14,10 @@ UNITS = 7
 R_IN = 30e3
 R_U1 = 5.25 * R_IN
 C_1 = 2.657e-12
-R_2 = 48.16e3
+R_2 = 34.79e3
 C_2 = 1.000e-12
-R_Z = 31.04e3
+R_Z = 35.99e3
 R_U2 = 290.5e3
 
 NTF_POLE_RADIUS = 0.5
-NTF_POLE_ANGLE = 1.0                          # rad
+NTF_POLE_ANGLE = 1.3                          # rad

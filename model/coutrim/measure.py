@@ -75,3 +75,31 @@ def bits(levels, supply):
     if unsure.any():
         raise ValueError(f"{int(unsure.sum())} samples are neither low nor high")
     return (levels > supply / 2.0).astype(int)
+
+
+def hann(length):
+    """Periodic Hann window, so that a coherent tone fills exactly three bins."""
+    return 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(length) / length)
+
+
+def sndr_long(codes, tone_bin, band_bins):
+    """SNDR in dB of a coherent record by Hann-windowed FFT over bins 1 to band_bins.
+
+    The tone takes bins tone_bin - 1 to tone_bin + 1 and everything else in the band is noise
+    and distortion. Bins 0 and 1 hold the window's spread of the mean and are left out.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("record holds non-finite codes")
+    if band_bins >= len(codes) // 2:
+        raise ValueError(f"band of {band_bins} bins does not fit a record of {len(codes)}")
+    if not 3 <= tone_bin <= band_bins - 2:
+        raise ValueError(f"tone bin {tone_bin} is not inside the band of {band_bins} bins")
+    spectrum = np.abs(np.fft.rfft((codes - codes.mean()) * hann(len(codes)))) ** 2
+    tone = slice(tone_bin - 1, tone_bin + 2)
+    signal = spectrum[tone].sum()
+    noise = spectrum[2: band_bins + 1].sum() - signal
+    # Rounding leaves about 1e-30 of the tone in an exact record, so such a record is refused.
+    if noise <= 1e-15 * signal:
+        raise ValueError("no noise in the band")
+    return 10.0 * np.log10(signal / noise)

@@ -1,0 +1,59 @@
+* Whole-modulator testbench around coutrim: supplies, input, clock, RC trim, calibration logic.
+* The including deck sets period, edge, tone and amplitude and defines the cal_cosim model.
+
+* SUPPLIES AND REFERENCE
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VBG vbg 0 1.2
+RBG vbg vref 1k                               $ bandgap output impedance
+CVCM vcm 0 2p                                 $ input driver's sense input and wire
+
+* INPUT DRIVER
+* Differential sine about its own 0.9 V, starting at phase 0 at t = 0
+VINP inp_src 0 sin(0.9 {amplitude} {tone} 0 0 0)
+VINN inn_src 0 sin(0.9 {-amplitude} {tone} 0 0 0)
+RINP inp_src vinp 50
+RINN inn_src vinn 50
+
+* CLOCK
+* First rising edge at half a period
+VCLK clk_src 0 pulse(0 {vdd} {period / 2 - edge / 2} {edge} {edge} {period / 2 - edge} {period})
+RCLK clk_src clk 50
+
+* RC TRIM
+* The code comes from the kit's R and C at this corner, on nets rc_t0 to rc_t3.
+.include spice/rc_ref.sp
+
+* MODULATOR
+XDUT vinp vinn vref vcm clk rc_t0 rc_t1 rc_t2 rc_t3 sel0 sel1 sel2 swap
++ code0 code1 code2 code3 code4 code5 code6 vdda 0 coutrim
+
+* CALIBRATION LOGIC
+* Kit cells on VDDD stand for the logic's input and output stages.
+XBCK clk 0 0 vddd vddd clk_l sky130_fd_sc_hd__buf_2
+XBC0 code0 0 0 vddd vddd code0_l sky130_fd_sc_hd__buf_1
+XBC1 code1 0 0 vddd vddd code1_l sky130_fd_sc_hd__buf_1
+XBC2 code2 0 0 vddd vddd code2_l sky130_fd_sc_hd__buf_1
+XBC3 code3 0 0 vddd vddd code3_l sky130_fd_sc_hd__buf_1
+XBC4 code4 0 0 vddd vddd code4_l sky130_fd_sc_hd__buf_1
+XBC5 code5 0 0 vddd vddd code5_l sky130_fd_sc_hd__buf_1
+XBC6 code6 0 0 vddd vddd code6_l sky130_fd_sc_hd__buf_1
+VRST rst_src 0 pwl(0 0 {0.75 * period} 0 {0.75 * period + edge} {vddd})
+VCAL cal_src 0 {vddd}
+ABRIN [clk_l rst_src cal_src code6_l code5_l code4_l code3_l code2_l code1_l code0_l]
++ [dclk drst dcal dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic_in
+AUCAL [dclk drst dcal dc6 dc5 dc4 dc3 dc2 dc1 dc0] [dsel2 dsel1 dsel0 dswap] cal_cosim
+ABROUT [dsel2 dsel1 dsel0 dswap] [sel2_l sel1_l sel0_l swap_l] logic_out
+XBS0 sel0_l 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
+XBS1 sel1_l 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
+XBS2 sel2_l 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_2
+XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
+.model logic_in adc_bridge(in_low = {0.45 * vddd} in_high = {0.55 * vddd} rise_delay = 10p fall_delay = 10p)
+.model logic_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 100p t_fall = 100p)
+
+* KLU and device bypass cut the time of this transient
+.options klu bypass=1
+
+* RESET INTEGRATORS
+.ic v(xdut.x1p) = 0.9 v(xdut.x1n) = 0.9 v(xdut.x2p) = 0.9 v(xdut.x2n) = 0.9
+

@@ -4,18 +4,18 @@ The bias block turns the 1.2 V VREF from the die's bandgap into the two DAC refe
 
 ## Structure
 
-- VREF is halved by two matched 600 kOhm resistors (VHALF, 0.6 V). The divider draws 1 uA, so a bandgap with 1 kOhm of output resistance loses 0.1%.
-- A V-to-I loop forces VHALF across RB (60 kOhm, W = 1 um) and sets 10 uA in two PMOS units. The loop amplifier drives a degenerated lvt NMOS (MT, RS) into the master diode on PB, and the output mirrors copy the unit that feeds RB, so their drain voltages are close to that of the regulated device.
-- VREFP and VREFN come from two identical buffers (refbuf). Each has an lvt PMOS pair at 0.6 V input common mode, an NMOS output sink, a 60 uA PMOS source on PB, 4 pF of Miller capacitance and 40 pF of MIM decoupling. The VREFP buffer compares VREFP/2 from a 2 x 200 kOhm divider with VHALF, and the VREFN buffer compares VREFN itself with VHALF. Both buffers inject the same supply current into their outputs.
+- VREF is divided by four matched 300 kOhm segments into VHALF (0.6 V) and VQ (0.3 V), each held by 5.4 pF. The divider draws 1 uA, so a bandgap with 1 kOhm of output resistance loses 0.1%.
+- A V-to-I loop forces VHALF across RB (60 kOhm, W = 1 um) and sets 10 uA in two PMOS units. The loop amplifier drives a degenerated lvt NMOS (MT, RS) into the master diode on PB, and the output mirrors copy the unit that feeds RB, so their drain voltages are close to that of the regulated device. The amplifier's output also leaves the core as NF, through 500 kOhm and 5.4 pF.
+- VREFP and VREFN come from two copies of one driver (refbuf), each sensing its own output through a 2 x 200 kOhm divider: VREFP/2 against VHALF and VREFN/2 against VQ. Each driver has an lvt PMOS pair with a 10 uA PB tail, an lvt NMOS mirror, a wide lvt NMOS shunt sink (MO), 0.5 pF of Miller capacitance in series with 25 kOhm, and 36 pF of MIM decoupling. The output is pulled up by a PMOS source (MSRC, about 120 uA at tt) that copies a local diode twentyfold; the diode's current comes from a copy of MT and RS driven by NF, cascoded by an NMOS on VREF. The loop crosses unity at 4 to 10 MHz. The note on supply ripple on VREFP and VREFN gives the reasons.
 - VCM is the midpoint of 2 x 100 kOhm between VREFP and VREFN with 6 pF of decoupling. Its source resistance is 50 kOhm, so it may drive gates only.
-- The amplifier tails (2 uA each) come from a PMOS diode and 550 kOhm to VSSA. They vary by about 2:1 over supply and corners, which changes only loop bandwidths.
+- The core amplifier's tail (2 uA) comes from a PMOS diode and 550 kOhm to VSSA, which needs no start-up circuit. It varies by about 2:1 over supply and corners.
 
 ## Ports
 
 | Port | Direction | Design value |
 |---|---|---|
 | VREF | in | 1.2 V, gate and 1.2 MOhm load |
-| VREFP | out | VREF, sources up to 60 uA |
+| VREFP | out | VREF, sources up to about 100 uA |
 | VREFN | out | VREF/2, sinks the DAC and ladder current |
 | VCM | out | (VREFP + VREFN)/2, 50 kOhm source, no DC load |
 | IB_OTA1, IB_OTA2 | out | 2 x VREF/(2 RB), 10 uA nominal |
@@ -28,10 +28,16 @@ The currents follow 1/R of res_high_po. They fall about 7% from -20 C to 105 C a
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| pm_min_deg, -20 C / 105 C | 71.8 / 71.1 | 76.8 / 74.5 | 65.5 / 65.0 | bias_loops |
-| settle_us, -20 C / 105 C | 4.0 / 4.0 | 6.6 / 6.2 | 2.6 / 2.7 | startup |
-| final_dev_pct, -20 C / 105 C | 0.30 / 0.23 | 0.40 / 0.23 | 0.24 / 0.31 | startup |
+| pm_min_deg, -20 C / 105 C | 63.1 / 62.3 | 64.9 / 63.9 | 61.3 / 61.0 | bias_loops |
+| settle_us, -20 C / 105 C | 11.7 / 12.3 | 15.5 / 16.1 | 8.7 / 9.2 | startup |
+| final_dev_pct, -20 C / 105 C | 0.43 / 0.67 | 0.49 / 0.43 | 0.55 / 1.02 | startup |
 
-The references and currents stay within 0.4% of their design values at every corner without mismatch. We hold final_dev_pct to 2%, which leaves room for mirror and amplifier mismatch. The consumer diodes in the benches are lvt NMOS (W = 2 um, L = 1 um) for the OTAs and the comparator's own IBIAS diode. Supply current at typical is 175 uA (0.32 mW) with the DAC and ladder loads.
+The startup figures are from the startup bench as it stood when these cells were finished, which powers up the integrators and the quantizer with the bias block (`signoff sim signoff/coutrim.toml startup --corner C`). The slowest part of the settling was not traced; the VHALF and VQ filters (1.6 us) and the NF filter (2.7 us) are new in it.
 
-The loop margins are measured with each loop broken at an amplifier gate by a 1 GH inductor and driven through 1 F, with the ladder, the lumped DAC resistors and the consumer diodes as loads. The start-up bench ramps VDDA (and the bandgap with it) from a discharged state in 1 us and in 100 us.
+The loops (V-to-I, VREFP driver, VREFN driver) cross unity at 0.6 to 1.3 MHz, 4 to 9 MHz and 5 to 10 MHz. The drivers' DC loop gains are 53 to 57 dB, and 43 dB for the VREFN driver at fast, 105 C.
+
+Without mismatch VREFP is 1.198 to 1.199 V and VREFN 0.600 to 0.603 V over the corners and temperatures (ref_ripple bench). With the mismatch of sample 1 at slow, -20 C a 100 us power-up of the bias block with the same loads (a build-only transient deck) settles to VREFP 1.1993 V and VREFN 0.5960 V (0.7% low), with no ringing after 60 us.
+
+With the loads of the ref_ripple bench (ladder, lumped DAC resistors returned to 0.9 V, consumer diodes) the block draws 306 uA from VDDA at typical, against 282 uA for the first cut in the same deck, so the modulator's power rises by about 0.04 mW. The consumer diodes in the benches are lvt NMOS (W = 2 um, L = 1 um) for the OTAs and the comparator's own IBIAS diode.
+
+The loop margins are measured with each loop broken at an amplifier gate by a 1 GH inductor and driven through 1 F, with the ladder, the lumped DAC resistors and the consumer diodes as loads (`signoff sim signoff/coutrim.toml bias_loops --corner C`).

@@ -15,3 +15,7 @@ The steering gates pass the summing-node voltage of 0.9 V, where neither device 
 - Ru1 is shortened to L = 331 um so that each side, switches included, is 157.5 kOhm at tt.
 
 The spread is now 0.089% on average over 30 samples (largest 0.144%), and the unit current is 1.906 uA.
+
+## Supply path
+
+The transmission gates took their drive from VDDA (nfet gate on PKB, pfet body on VDDA), so at the slow corner their resistance, 1.1% of the unit, followed the supply. A unit side of the first cut changed its current by 2.6 to 6.0%/V of VDDA at 300 kHz (the table in the supply-rejection note). The steering gate is now one lvt pfet of W = 24 um, L = 0.35 um, with its gate at VSSA when on and its well on VREFP, so its resistance does not see VDDA. With the well at 1.2 V instead of VDDA its threshold is lower, and the unit resistance at tt stays at 157.5 kOhm with Ru1 unchanged.

@@ -64,9 +64,9 @@ The loads are the real ones: Rin to a driven input, eight outer units of Ru1 (W 
 | slow | 1 | 2.74 | 0 | 1.43 |
 | fast | 14 | 1.69 | 12 | 1.20 |
 
-The residual is the larger of the two banks, each against its own resistor (Rin for C1, R2 for C2). R2, Rz and Ru2 are W = 0.35 um and Rin and Ru1 W = 0.69 um, and the two widths differ by up to 1.7% over the corners, which is why C2 at slow, -20 C is 2.7% off while C1 is 1.0% off.
+The residual is the larger of the two banks, each against its own resistor (Rin for C1, R2 for C2). These figures were taken with the first R2 (L = 47.44 um). R2 is now L = 34.00 um, whose head resistance is a larger share of the total. R2, Rz and Ru2 are W = 0.35 um and Rin and Ru1 W = 0.69 um, and the two widths differ by up to 1.7% over the corners, which is why C2 at slow, -20 C is 2.7% off while C1 is 1.0% off.
 
-The open-loop figures below come from characterization decks that are not part of the project (OTA alone, inputs held at VCM through 1 kH, each output loaded by 48.16 kOhm and 0.3 pF for ota1, 31 kOhm and 0.2 pF for ota2). Noise is from .noise with the default solver.
+The open-loop figures below come from characterization decks that are not part of the project (OTA alone, inputs held at VCM through 1 kH, each output loaded by 48.16 kOhm and 0.3 pF for ota1, 31 kOhm and 0.2 pF for ota2). These were the R2 and Rz of the first NTF placement. R2 is now 34.79 kOhm, so ota1's DC gain at its real load is lower than listed (see the note on loop margin), and these decks have not been rerun. Noise is from .noise with the default solver.
 
 | Figure | ota1 tt | ota1 slow | ota1 fast | ota2 tt | ota2 slow | ota2 fast |
 |---|---|---|---|---|---|---|

@@ -16,3 +16,5 @@ The inductor ties each summing node to the opposite output at DC, so the input c
 - The seventh inner DAC unit returns both ends to VCM in the loop testbenches, so the DC path carries no current. Its AC load is unchanged.
 
 Any testbench that keeps the 1 kH inductors must start the operating point away from the latched state and check v(s1p) and v(x1p) near 0.9 V before it reports a figure.
+
+The loop testbenches now set DC with a differential servo per integrator instead (see the note on OTA loop testbenches with the modulator's loads). The servo holds the summing nodes at VCM through 1 kH, so the latched state cannot form there either. The startup testbench keeps 1 MOhm across each integrator capacitor.

@@ -1,5 +1,23 @@
-# Whole-modulator transient slower than planned
+# Whole-modulator transient run time
 
-The plan budgets about 1.5 s of CPU a clock cycle for the whole modulator. The first 20-cycle runs at typical took 196 s with the default solver and a 0.2 ns step cap, about 9 s a cycle after the 16 s operating point. The circuit has about 1,300 devices, many of them kit resistors and MIM capacitors that are subcircuits of their own, and each time point took about 30 ms.
+The whole-modulator transient sets the length of CI. The first cut took 1338 s of CPU at tt for its 352 cycles (about 3.8 s a cycle) with about 120 time points a cycle at 30 ms each, and two operating points of about 16 s.
 
-KLU (`.options klu` in the deck) and a 1 ns step cap brought a 20-cycle run to 90 s without the co-simulated logic and 113 s with it, about 3.7 s and 4.9 s a cycle. Removing the step cap changed nothing. Gear integration was slower. The 352-cycle record therefore takes about 30 minutes a corner, and the three corners run side by side in CI.
+## Where the time went
+
+- **trtol of 1.** ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices (the bridges and d_cosim of the calibration logic), and prints "Reducing trtol to 1 for xspice 'A' devices". The truncation-error control of the whole analog circuit then takes about 185 time points a cycle, most of them in the two windows of about 2.5 ns after each clock edge, where the latch pairs, comparators and clock buffers switch. The `xtrtol` variable sets the value used instead; `set xtrtol=7` in [spice] init keeps the usual 7, which gave 107 points a cycle on the same 12 cycles.
+- **The 1 ns step cap.** With trtol at 7 the 1 ns cap of the tran line set most of the points between edges. Without it the step grows to the 3.05 ns print step and a cycle takes about 81 points.
+- **Device bypass.** `.options bypass=1` skips the evaluation of devices whose terminals did not move, which cut the analysis by about 15% in the same 12-cycle comparison.
+- **Two operating points.** The RC-trim measurement of the deck ran an `ac` analysis, which solved the operating point of the whole modulator with gmin stepping, before the transient solved it again after the trim code's reset. Every source of the modulator deck now starts at 0 V (`.param powered = 0`) and comes up with the trim code at that reset, so the first operating point is the dead circuit and the transient's is the only real one.
+
+Every comparison above ran two or four variants side by side on the same loaded machine (12 to 14 cycles at tt, deck copied from a signoff run), so the ratios hold while the absolute times moved with the load.
+
+## Result
+
+At tt, the whole 352-cycle run took 1028 s of CPU (2.9 s a cycle) with the load average between 6 and 15 on 8 cores, and it gave the same 78.40 dB and code stream as the deck that it was copied from. Under the same load the first cut's settings took about twice the time per cycle. The target of 1.5 s a cycle is not reached; the CI figure is in doc/cpu_time.rst.
+
+## Tried and not adopted
+
+- Gear integration took more time points than the trapezoidal rule.
+- Bridge delays of 1 fs and 1 ns output ramps changed nothing measurable once trtol was 7; the logic and its bridges cost about 12% of the run.
+- `chgtol=1e-13` with `abstol=1e-10` and `vntol=1e-5` took 34% fewer time points (757 s for the whole run), but the record read 77.31 dB against 78.40 dB on the same circuit. The short-record figure scatters by that much between start phases, so the difference is not shown to be a loss of accuracy, and it is not shown not to be one either, so the default tolerances stay.
+- `reltol=2e-3` took 21% fewer points and was not pursued, for the same reason.

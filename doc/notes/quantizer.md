@@ -20,16 +20,35 @@ The preamp gain is about 7. A StrongARM latch evaluates while CLK is high, and t
 
 CLKIN is buffered by two inverters to node N2. CK follows through two inverters and CKB through an always-on transmission gate and one inverter, so both paths have two stages. A weak cross-coupled inverter pair between CK and CKB pulls the edges together. The final inverters (24/60 um) drive the seven comparators, sixteen latch pairs and an estimated 40 fF of wire.
 
+## Testbench
+
+The comparator testbench clocks all seven comparators side by side through clkbuf, with the sixteen latch pairs on CK and CKB and each comparator's Q on its latch pair. Each comparator has its own input source behind 1 kOhm per side, centred on VCM.
+
+The trip point is found by a bench-only successive approximation. After decision k (k = 1 to 12) the differential input moves by 64 mV / 2^(k-1) against that decision, in a window from 5 ns to 16 ns after the rising edge, so after twelve cycles the input sits within 0.03 mV of the trip point over a range of plus or minus 128 mV. The offset is that input less the actual tap difference, so the reference gain error of the bias block is not counted. From edge 13 the input alternates 1.05 mV above and below the value found, and the decision time is read on edges 14 to 17 (two rising and two falling outputs) from the 50% crossing of CK to that of Q, each crossing interpolated between samples. The clock edges are read at edge 15. The input capacitance comes from .ac at 1 MHz with the latch in reset.
+
+One run is 17.5 clock periods (about 1500 time points) instead of the two ramps and the decision run of the first testbench (about 110 periods), and it takes under a minute of CPU against 253 s. Each comparator prints its own offset (offset1_mv to offset7_mv) and decision time, and the rows judge every comparator (seven offset rows, the slowest decision, the slowest clock edge).
+
 ## Results
 
-| Figure | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| decision_ns (1 mV overdrive) | 0.62 | 0.80 | 0.55 | comparator |
-| cin_ff | 12.7 | 12.9 | 12.4 | comparator |
-| clock_edge_ps | 120 | 110 | 160 | comparator |
-| clock_skew_ps | 0 | 10 | 10 | comparator |
-| quantizer_power_uw | 158 | 125 | 240 | comparator |
+`signoff sim signoff/coutrim.toml comparator --corner CORNER -j 1`, nominal runs:
 
-Over 30 mismatch samples at typical the offset sigma of the seven comparators ranges from 6.4 mV to 8.4 mV (offset_mv, comparator 4, has sigma 7.5 mV). The largest single offset was 22.5 mV. The clock edges and skew are timed with sixteen dac_latch cells on CK and CKB, seven of them taking the comparator outputs. Skew is read at the 10 ps step of the decision run.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| decision_ns, slowest of seven (1 mV overdrive) | 0.65 | 0.82 | 0.56 |
+| slowest comparator | 1 | 4 | 1 |
+| cin_ff | 12.2 | 12.4 | 12.0 |
+| clock_edge_ps | 132 | 163 | 177 |
+| clock_skew_ps | 4 | 5 | 22 |
+| quantizer_power_uw | 155 | 128 | 235 |
 
-The offset is found with a 2 mV/cycle ramp and then a 0.1 mV/cycle ramp around each threshold. It is measured against the actual tap voltages, so the reference gain error of the bias block is not counted. The decision time is then taken at 1 mV above and below each trip point, from the 50% crossing of CK to that of Q. The input capacitance is from .ac at 1 MHz with the latch in reset. The quantizer power counts the comparators and the ladder current at VDDA.
+`signoff sim signoff/coutrim.toml comparator --corner tt -j 1`, 30 mismatch samples:
+
+| Comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Offset sigma (mV) | 7.46 | 8.45 | 7.77 | 6.62 | 9.38 | 9.10 | 8.51 |
+| Largest offset (mV) | 19.0 | 22.1 | 21.1 | 18.4 | 19.2 | 17.5 | 20.2 |
+| Slowest decision (ns) | 0.67 | 0.66 | 0.65 | 0.65 | 0.65 | 0.64 | 0.64 |
+
+Comparator 1, whose second pair sits at 0.6 V on a starved tail, is the slowest at tt and fast by about 20 ps, far inside 5 ns, and comparators 1 and 7 have offset sigmas below the median, so neither needed a change. The centre comparator's sigma is 6.62 mV here against 8.33 mV in the first circuit's CI run. With the bias block of that run, this testbench repeated the first circuit's samples 1 and 2 within 0.04 mV (-15.38 and 0.73 mV), so the difference most likely comes from the changed bias block, whose devices shift the mismatch draws. The runs took 53 s of CPU each on the loaded development machine, 1642 s for the 31 runs at tt. The first testbench took 599 s for one run under the same load.
+
+At the crossed corners (note on crossed corners) the slowest decision is 0.83 ns and the slowest clock edge 192 ps (ff, 1.62 V, 105 C).
