@@ -66,7 +66,10 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 check: deps all
-	signoff run $(CONFIG)
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # Whole modulator over a long record at tt and slow, about two hours a corner; never part of CI
 LONG_CYCLES ?= 2048

@@ -16,7 +16,9 @@
 foreach code 6 1
   alterparam ones = $code
   reset
-  option noopiter gminsteps=0 srcsteps=0 method=gear gmin=1e-10 keepopinfo
+  * The power-up runs at a tenth of the usual Newton tolerances: with them some mismatch samples
+  * took over 20 minutes to ramp, and the gains read the same to 0.0001 dB on the samples that finished.
+  option noopiter gminsteps=0 srcsteps=0 method=gear gmin=1e-10 keepopinfo reltol=1e-2 abstol=1e-9 vntol=1e-4
   set live_error = 10
   set settle_error = 10
   foreach ramp 10m 1m 100m

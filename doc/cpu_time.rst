@@ -1,69 +1,106 @@
 Run times
 =========
 
-We record the CPU time of each bench at the typical corner, one simulation on one core
-(``/usr/bin/time`` around ``signoff sim -j 1 ... --corner tt --samples 0``), and the wall
-time of the whole CI run. These are measured figures on the 8-core development machine,
-not limits. A bench whose row sweeps temperature runs once for each temperature in the
-figure below.
+We record the CPU time of one run of each bench and the wall time of the whole CI run. The
+per-run figures are user CPU seconds of single-thread ngspice runs (``/usr/bin/time`` around
+ngspice or ``signoff sim -j 1``) measured while the benches were developed, on the 8-core
+development machine with other simulations running beside them (load average 4 to 15), so
+they read high by up to a third against a quiet machine. They are measured figures, not
+limits.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU at tt
+     - CPU a run
      - Runs in CI
+     - CPU in CI (min)
      - Notes
    * - modulator
-     - 1338 s (22.3 min)
+     - 1028 s
      - 3
-     - 352 cycles, about 3.8 s a cycle including a 16 s operating point; slow and fast took
-       about 1120 s each
+     - 51
+     - 352 cycles at tt, about 2.9 s a cycle (first cut: 1338 s, 3.8 s a cycle)
+   * - psr_codes
+     - 56 to 243 s
+     - 48
+     - about 110
+     - one transient power-up a code, both gains from one ``.ac``; tt, -20 C took over 300 s
+   * - psr
+     - 18 to 75 s
+     - 48
+     - about 35
+     - one transient power-up
+   * - dac_dynamic
+     - 94 to 115 s
+     - 3
+     - 5.5
+     - 23 periods of the real outer-DAC path (first version: 893 to 1179 s)
    * - comparator
-     - 253 s
+     - about 53 s
      - 33
-     - two threshold ramps and a decision run; 30 mismatch samples at tt
+     - about 29
+     - successive approximation on all seven comparators (first cut: 253 s)
+   * - ota1_loop
+     - 70 to 100 s
+     - 6
+     - about 9
+     - three output levels, four loop operating points each
+   * - ota2_loop
+     - 90 to 105 s
+     - 6
+     - about 10
+     - as ota1_loop
+   * - startup
+     - 60 to 75 s
+     - 6
+     - about 7
+     - both integrators, quantizer and bias block, fast and slow ramps
    * - dac_select
      - 133 s
      - 3
-     - every SEL and SWAP pair, two cycles each
-   * - ota1_loop
-     - 14.3 s
-     - 6
-     - two temperatures
-   * - ota2_loop
-     - 15.0 s
-     - 6
-     - two temperatures
-   * - startup
-     - 8.9 s
-     - 6
-     - two temperatures, fast and slow ramps in one deck
+     - 7
+     - every SEL and SWAP pair, two cycles each (first cut, unchanged)
    * - dac_units
      - 3.7 s
      - 30
+     - 2
      - 30 mismatch samples at tt
+   * - ref_ripple
+     - about 2 s
+     - 6
+     - 0.2
+     - references' supply gain at 300 kHz
    * - bias_loops
-     - 2.6 s
+     - about 1 s
      - 6
-     - two temperatures
+     - 0.1
+     -
    * - rc_trim
-     - 1.9 s
+     - about 2 s
      - 6
-     - two temperatures
-   * - psr
-     - 39 s
-     - 48
-     - two temperatures; each run takes its operating point from a 1 s transient power-up
-   * - psr_codes
-     - 114 s
-     - 48
-     - two temperatures, two codes, each with its own power-up
+     - 0.2
+     -
+   * - dac_core.toml
+     - 95 s wall
+     - 1
+     - about 3
+     - DRC, LVS, extraction with wire resistance, unit currents at three corners, two faults
 
-The plan budgets about 1.5 s a cycle for the whole modulator and about 35 minutes for CI
-on 8 cores. The modulator takes about 3.8 s a cycle (see the note on its run time), so one
-corner takes about 20 minutes and sets the CI's critical path.
+These add up to about 270 CPU-minutes, which on 8 cores is about 34 minutes if the
+schedule packed the cores; psr_codes alone is 40% of it.
 
-The whole CI run (``.ci/run`` on a clean clone with an empty HOME) took 4700 s (78 minutes)
-at commit 3915f84, with other simulations sharing the cores for most of
-that time. The modulator corners and the 30 comparator samples are its longest parts.
+CI wall time
+------------
+
+CI_WALL_TIME
+
+What the next part adds
+-----------------------
+
+The model (sndr_cal at four seeds and three corners, cal_loss_2pct, and the reruns of the
+comparator fault) must stay within 3 CPU-minutes a run, about 75 CPU-minutes in all. The
+agreement rows add 18 whole-modulator runs of about 160 cycles, about 140 CPU-minutes at
+today's 2.9 s a cycle, and the flow a few minutes. That is about 490 CPU-minutes against
+about 360 that fit into 45 minutes on 8 cores, so psr_codes and the whole-modulator
+transient have to get cheaper first.

@@ -137,3 +137,92 @@ Second review
      - moderate
      - Valid bits and frame counts clear only at reset; CAL_EN rising resumes averaging.
      - Pending: the correlator and its pause-and-resume logic-bench case.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The short-record figure reads the ideal loop at 78.5 dB while a long FFT gives 72 to
+       74 dB, and it scatters by about 2 dB between start phases, so it cannot rank causes of
+       a few dB.
+     - serious
+     - NTF poles moved to 0.5 at plus and minus 1.3 rad (out-of-band gain 2.64) by retuning
+       R2 to 34.79 kOhm and Rz to 35.99 kOhm. The model's long record reads 77.68 dB at
+       nominal RC and 76.65 dB at RC plus 4.6%.
+     - ``tests/test_long_record.py``; ``make long-record`` for the transistors (not run on
+       this design, listed in ``signoff/pending``).
+   * - F2
+     - The slow corner lost about 7 dB that no linear loop error explains.
+     - serious
+     - The dynamic DAC bench found the cause in three parts: VREFP - VREFN follows the
+       switching activity, a unit's fall lags its rise by about 77 ps, and a park or return
+       injects charge. The reference drivers were redesigned (activity 1291 to 2122 ppm down
+       to 566 to 591 ppm), the rest is open.
+     - Bench dac_dynamic (rows dac_transition, dac_reference_activity, dac_swap_charge, each
+       pending with its attempts).
+   * - F3
+     - The reference drivers could not reach 50 dB of supply rejection by sizing, and the
+       switch gates took their drive from VDDA.
+     - serious
+     - Both drivers alike, each sensing its own output through a 2:1 divider, with a pull-up
+       biased from a current that does not follow VDDA; every DAC pfet well on VREFP and the
+       VREFN and steering switches lvt and wide (80 Ohm, 0.05% of the unit).
+     - Benches psr, psr_codes (rows psr, psr_six_high, psr_one_high) and ref_ripple (row
+       reference_ripple).
+   * - F4
+     - Supply-rejection runs at fast, -20 C gave no value, and the start-up bench had only
+       the bias block.
+     - serious
+     - One power-up per code serves both gains in psr_codes; the start-up bench holds both
+       integrators, the quantizer, VCM from the bias block and a slowly rising input, and
+       checks each integrator's common mode and each OTA's current. A dead OTA and a stuck
+       input common mode both fail it.
+     - Benches psr, psr_codes, startup (rows startup, startup_final).
+   * - F5
+     - The trim residual row read a code chosen at each temperature.
+     - moderate
+     - The row holds the code chosen at 27 C and reads it at -20 C and 105 C, with the
+       switches in the reference. It misses (6.94% at fast, 105 C) because res_high_po
+       drifts 4.5% over that span.
+     - Bench rc_trim (row trim_residual, pending).
+   * - F6
+     - The OTA loop benches loaded OTA1 with bare resistors and read the margin only at the
+       common-mode operating point.
+     - moderate
+     - OTA1 sees dac_core with held latch levels and the summing-node wire, OTA2 the inner
+       DAC and the evaluating quantizer, and the margin is read at 0 and plus and minus 0.6 V
+       differential output. OTA1 at fast reads 57.7 degrees worst.
+     - Benches ota1_loop, ota2_loop (rows pm_ota1, pm_cmfb1, pm_ota2, pm_cmfb2).
+   * - F7
+     - No bench measured a DAC transition, and the offset row covered the centre comparator
+       only.
+     - moderate
+     - The dynamic DAC bench, and offset and decision time for all seven comparators.
+     - Benches dac_dynamic and comparator (rows comparator_offset_1 to _7,
+       comparator_decision).
+   * - F8
+     - The whole-modulator transient took 3.8 s a cycle.
+     - moderate
+     - trtol back at 7 for the XSPICE devices, no step cap, device bypass; about 2.9 s a
+       cycle. The comparator bench went from 253 s to about 53 s a run; psr_codes still
+       takes 56 to 243 s.
+     - ``doc/cpu_time.rst``; ``signoff/pending`` (row modulator_speed).
+   * - F9
+     - A resonator for the NTF zeros costs the DC channel its infinite gain.
+     - moderate
+     - No resonator; the poles moved instead (F1).
+     - ``tests/test_long_record.py``.
+   * - F10
+     - A README figure did not reproduce.
+     - minor
+     - Every figure in the README names the run that made it.
+     - The README's results table.

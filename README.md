@@ -11,36 +11,45 @@ Coutrim is a second-order continuous-time delta-sigma modulator with a 3-bit fla
  VREF --> bias --> VREFP, VREFN, VCM, bias currents       CODE --> coutrim_cal --> SEL, SWAP, Y_CAL
 ```
 
-The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ and change on the falling clock edge, half a period after the comparators decide, and the resistor Rz in series with C2 restores the discrete-time noise transfer function with poles at 0.5 and plus or minus 1 rad. Both integrator capacitors are 4-bit banks trimmed by RC_TRIM[3:0]. The outer DAC has eight resistive units, one of them a spare. The calibration logic picks a unit under calibration (SEL) and, each cycle, a pseudo-random bit (SWAP) that decides whether the spare or that unit carries the unit's data while the other is parked on a dump. SWAP launched at rising edge n acts at falling edge n, together with the decision of edge n, which the logic reads as CODE at edge n + 1.
+The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ and change on the falling clock edge, half a period after the comparators decide, and the resistor Rz in series with C2 restores the discrete-time noise transfer function with poles at 0.5 and plus or minus 1.3 rad (out-of-band gain 2.64). Both integrator capacitors are 4-bit banks trimmed by RC_TRIM[3:0]. The outer DAC has eight resistive units, one of them a spare. The calibration logic picks a unit under calibration (SEL) and, each cycle, a pseudo-random bit (SWAP) that decides whether the spare or that unit carries the unit's data while the other is parked on a dump. SWAP launched at rising edge n acts at falling edge n, together with the decision of edge n, which the logic reads as CODE at edge n + 1.
 
 ## Results
 
-All figures are from the schematics with estimated wire loads, in the CI run of the sign-off (`signoff run signoff/coutrim.toml`) on a clean clone of commit 3915f84, at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C). Rows that sweep temperature run at -20 C and 105 C at each corner. Nothing is drawn yet.
+The figures below come from single-bench runs during the design work (`signoff sim signoff/coutrim.toml BENCH --corner C`, one run a corner and temperature unless samples are given), not from a whole sign-off run: the CI run of this design did not finish within the working session (see `doc/cpu_time.rst`). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C. Every figure in the table is from the schematics with estimated wire loads. The outer DAC core is drawn, and only its own configuration (`signoff/dac_core.toml`) simulates the extracted core.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 73.15 dB | 66.07 dB | 77.20 dB |
-| power | modulator.power_mw | 4 at tt | 1.48 mW | 1.18 mW | 1.97 mW |
-| swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | 0 | 0 |
-| pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst) | 55 deg | 72.5, 74.4 | 78.5, 76.1 | 65.7, 72.9 |
-| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg (worst) | 55 deg | 75.0, 84.5 | 80.5, 87.7 | 68.6, 81.6 |
-| pm_bias | bias_loops.pm_min_deg (worst) | 55 deg | 71.1 | 74.5 | 65.0 |
-| startup | startup.settle_us (worst) | 20 us | 4.03 | 6.63 | 2.73 |
-| startup_final | startup.final_dev_pct (worst) | 2% | 0.30 | 0.40 | 0.31 |
-| dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.045 to 0.144 | | |
-| select_decode | dac_select.errors | 0 | 0 | 0 | 0 |
-| trim_residual | rc_trim.residual_pct (worst) | 3% | 1.83 | 2.74 | 1.69 |
-| psr | psr.psr_db, 8 samples (worst) | 50 dB | 51.2 | 40.1 (missed) | 58.5, one sample at -20 C gives no value |
-| psr_six_high | psr_codes.psr_6h_db (worst) | 50 dB | 37.5 (missed) | 26.2 (missed) | 44.8 (missed), 7 of 8 samples at -20 C give no value |
-| psr_one_high | psr_codes.psr_1h_db (worst) | 50 dB | 37.5 (missed) | 26.2 (missed) | 44.7 (missed), no value at -20 C |
+| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 78.40 dB | | |
+| power | modulator.power_mw | 4 at tt | 2.02 mW | | |
+| swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | | |
+| pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg | 65.7, 71.5 | 73.0, 74.1 | 57.7, 68.4 |
+| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg (worst) | 55 deg | 75.0, 84.5 | 80.8, 87.7 | 68.3, 81.6 |
+| pm_bias | bias_loops.pm_min_deg (worst) | 55 deg | 62.3 | 63.9 | 61.0 |
+| startup | startup.settle_us (worst) | 20 us | 12.35 | 16.05 | 9.25 |
+| startup_final | startup.final_dev_pct (worst) | 2% | 0.67 | 0.49 | 1.02 |
+| dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.054 to 0.132 | | |
+| trim_residual | rc_trim.residual_pct, code held from 27 C (worst) | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
+| psr | psr.psr_db, sample 1 (worst temperature) | 50 dB | 69.1 | 64.7 | 70.9 |
+| psr_six_high | psr_codes.psr_6h_db, sample 1 | 50 dB | 57.3 at 105 C, none at -20 C | 52.4 | 58.8 |
+| psr_one_high | psr_codes.psr_1h_db, sample 1 | 50 dB | 58.2 at 105 C, none at -20 C | 53.1 | 59.5 |
+| reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.7 | -59.8 |
+| dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1544 | 2557 (missed) | 712 |
+| dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 569 (missed) | 566 (missed) | 591 (missed) |
+| dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2483 | 3424 (missed) | 2037 |
+| comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 6.62 to 9.38 | | |
+| comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.65, 132 | 0.82, 163 | 0.56, 177 |
 | sndr_cal, cal_loss_2pct, agree_dc, agree_sine | model | 68 dB, 2 dB, 0.3 LSB | pending | | |
 | logic_bench, logic_reset, flow rows | logic | | pending | | |
 
-The project's quantizer rows come from bench comparator: the centre comparator's offset sigma is 8.19 mV over 30 samples at tt (limit 15 mV), and its decision time with 1 mV overdrive and the slowest clock edge are within 5 ns and 200 ps at every corner (0.62 ns and 120 ps at tt).
+The whole-modulator figures at tt are from a run at 08:15 of the deck with the retuned loop and the first version of the new reference drivers; slow and fast were not run on the final drivers outside CI. On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The supply-rejection figures are from sample 1 at each corner and temperature; an earlier version of the new drivers gave 62.3 to 72.8 dB (psr) and 52.2 to 56.5 dB (psr_codes) over 8 samples at slow.
 
-On the same record the ideal loop of the model gives 78.51 dB (`sndr_ideal_db`), so the short-record figure at tt is about 5 dB below the ideal loop's. The supply rejection misses because supply ripple reaches VREFP - VREFN through the VREFP buffer's current source, which has little headroom at 1.62 V; the rows stay on the pending list with their figures and attempts.
+The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS, and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0058% at the worst corner against 0.1% (row unit_systematic of `signoff/dac_core.toml`). Both layout faults are caught there. The layout is shown below (`make layout-png`).
 
-Figures marked pending or missed are listed with their reasons in `signoff/pending`.
+![Outer DAC core](doc/dac_core_layout.png)
+
+The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`).
+
+Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 
 ## Ports
 
@@ -59,14 +68,21 @@ The calibration logic coutrim_cal (`rtl/coutrim_cal.sv`, on VDDD) takes CLK, RST
 
 ## Set-up and use
 
-The project needs the machine's EDA tools (ngspice, xschem, Icarus Verilog, Verilator, Yosys), the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's EDA tools (ngspice, xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, and KLayout's Python module for the layout picture), the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make modulator    # builds everything and runs the whole modulator at typical, printing its figures
 make test         # builds everything and runs the tests
 ```
 
-`make check` runs the whole sign-off (`signoff run signoff/coutrim.toml`), as CI does in `.ci/run`.
+`make check` runs the whole sign-off of every configuration in `signoff/`, as CI does in `.ci/run`. Other targets, none of them part of CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws dac_core in Magic into `build/layout/dac_core.gds` (also part of `make all`) |
+| `make layout-png` | renders the drawn core to `doc/dac_core_layout.png` |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml` |
+| `make long-record` | runs the whole modulator over 2048 cycles at tt and slow and reports the SNDR by FFT |
 
 ## Layout of the repository
 
@@ -75,7 +91,10 @@ make test         # builds everything and runs the tests
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written SPICE of the levels above them, up to `coutrim` |
 | `benches/` | ngspice decks and their post scripts |
+| `layout/` | Magic script of the drawn outer DAC core and the picture script |
+| `corners/` | configuration of the crossed corners, outside CI |
 | `rtl/`, `tb/` | calibration logic and its Icarus bench |
 | `model/coutrim/` | Python model: loop coefficients, discrete-time equivalent, ideal modulator, measurement, sequencer |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`coutrim.toml`, `dac_core.toml`), the locked limits and the pending list |
+| `tests/` | tests of the measurements and the model; `tests/faults/` holds the planted faults |
 | `doc/` | design review, run times, design notes |

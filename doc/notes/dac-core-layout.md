@@ -12,13 +12,23 @@
 
 ## Sign-off
 
-`signoff run signoff/dac_core.toml` checks DRC (KLayout deck and Magic), LVS (Magic and netgen), and simulates the eight unit currents of the extracted core, with wire resistance, at tt, slow and fast without mismatch (row unit_systematic, 0.1%). It read 0.0058% at fast in the run of this commit's tree, set by the different lengths of the unit ends' routes. The first floorplan, with both switch rows above the array, gave 0.043% and 82,350 um².
+`signoff run signoff/dac_core.toml` checks DRC (KLayout deck and Magic), LVS (Magic and netgen), and simulates the eight unit currents of the extracted core, with wire resistance, at tt, slow and fast without mismatch (row unit_systematic, 0.1%). It read 0.0058% at fast in a `signoff run signoff/dac_core.toml` of the tree that added the column floorplan, set by the different lengths of the unit ends' routes. The first floorplan, with both switch rows above the array, gave 0.043% and 82,350 um².
 
-The modulator's own configuration simulates the C-only extraction in every bench, because wire resistance adds about 2,000 nodes to the whole-modulator transient; what routing resistance does to the units is covered by unit_systematic.
+The modulator's configuration does not simulate the extracted core yet. With the C-extracted core in the whole modulator, the transient's operating point landed with every latch and logic node near 0.87 V, 0.37 A through VDDA and VREFP at 0.52 V, and the bias block stayed dead for the whole run (0.37 mW). The same deck with the schematic core found the live state at tt. A plain `op` of the schematic deck lands in the same dead state too, so the cause is the operating point's dependence on Newton's path through the bistable latches and the self-biased references, not the drawn core itself; the extracted netlist only moved the path. What was tried, each on a 0.4 us run at tt:
+
+| Attempt | Result |
+|---|---|
+| `.nodeset` on VREFP, VREFN, VCM and the four divider and filter nodes | same dead state |
+| gmin stepping off, so that ngspice steps the sources | source stepping failed, then the same state |
+| a `reset` between the trim measurement and the transient (the first cut's flow) | same dead state |
+| `.ic` on the same seven nodes | the references start right, but 8 cycles took over 8 minutes |
+| a transient operating point (`optran`, 20 us with a 5 us ramp) | stopped after 16 minutes of CPU |
+
+dac_spread and psr therefore still run on the schematic core, and signoff/pending lists it. The row unit_systematic is the extracted core's only simulated figure.
 
 ## Faults
 
-- tests/faults/dac_unit_long.patch draws both segments of unit 1's N-side resistor 10% long. In signoff/dac_core.toml it fails unit_systematic (1.59% at fast), and in the modulator's configuration it must fail dac_spread.
+- tests/faults/dac_unit_long.patch draws both segments of unit 1's N-side resistor 10% long. In signoff/dac_core.toml it fails unit_systematic (1.59% at fast). It does not reach dac_spread while the modulator's benches simulate the schematic core.
 - tests/faults/dac_gate_short.patch puts a metal2 strap across the D3 and DB3 pins, which LVS reports as shorted ports.
 
 Both patches are diffs of the layout script, so they must be made again whenever the lines around them move.

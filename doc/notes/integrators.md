@@ -31,7 +31,7 @@ The kit's RC (Rin times the fixed plate of cap_bank2) runs from 0.748 of nominal
 
 ## RC trim in a testbench
 
-spice/rc_ref.sp holds a reference res_high_po with the geometry of Rin, a reference MIM that is the twin of the fixed plate of cap_bank2, the trim parameter rc_code and four sources of 0 or {vdd} that drive nets rc_t0 to rc_t3 through 1 kOhm. It also holds a .control block, which ngspice runs before the deck's own. That block runs a one-point ac analysis at 1 MHz and takes R and C from the reference currents. With x = R C / (30 kOhm x 759.8 fF), the code is 25/x - 19 rounded to the nearest integer and clipped to 0 to 15, which is the level nearest to 1/x. The block sets it with alterparam and resets the circuit. A deck therefore needs only:
+spice/rc_ref.sp holds a reference res_high_po with the geometry of Rin, a reference MIM that is the twin of the fixed plate of cap_bank2, the trim parameter rc_code and four bit sources scaled to {vdd} that drive nets rc_t0 to rc_t3 through 1 kOhm. It also holds a .control block, which ngspice runs before the deck's own. That block runs a one-point ac analysis at 1 MHz and takes R and C from the reference currents. With x = R C / (30 kOhm x 759.8 fF), the code is 25/x - 19 rounded to the nearest integer and clipped to 0 to 15, which is the level nearest to 1/x. The block sets the four bit sources with alter, so the deck is not parsed a second time. A deck therefore needs only:
 
 - `.include spice/rc_ref.sp` ahead of its circuit,
 - T0 to T3 of both integrators on nets rc_t0 to rc_t3,

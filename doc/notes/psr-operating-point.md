@@ -45,3 +45,7 @@ Newton does not converge from a cold start in this deck at any corner, even with
 ## Dead states at fast, -20 C
 
 With the first cut, 7 of 8 psr_codes samples and one psr sample at fast, -20 C ended in the starved state for every ramp. With the new reference drivers the runs of fast, -20 C that were made (sample 1 of both decks; the samples listed in the supply-rejection note) find the working state with the first 10 ms ramp. The bias block's own operating point is in the bias note.
+
+## Power-up tolerances
+
+In the first CI run of the new reference drivers, four of the eight psr samples at tt, -20 C were still inside their first 0.5 s power-up after 20 minutes of CPU each, while the other four had finished in 2 to 4 minutes. The power-up now runs with reltol 1e-2, abstol 1 nA and vntol 0.1 mV. Sample 2 at tt, -20 C then finished in 81 s (68.20 dB), and samples 1 and 3 read 69.1529 and 74.369 dB against 69.1529 and 74.3689 dB with the usual tolerances, because the operating point for the .ac is still converged at the end of the ramp. psr_codes takes the same setting.
