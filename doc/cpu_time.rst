@@ -27,10 +27,11 @@ limits.
      - about 110
      - one transient power-up a code, both gains from one ``.ac``; tt, -20 C took over 300 s
    * - psr
-     - 18 to 75 s
+     - 80 s to over 15 min
      - 48
-     - about 35
-     - one transient power-up
+     - over 100
+     - one transient power-up; most samples finish in 1 to 4 minutes, some at fast, -20 C
+       take over 15
    * - dac_dynamic
      - 94 to 115 s
      - 3
@@ -93,7 +94,21 @@ schedule packed the cores; psr_codes alone is 40% of it.
 CI wall time
 ------------
 
-CI_WALL_TIME
+The CI run of commit b96ea14 (``.ci/run`` on a clean clone with an empty HOME and a read-only
+copy of shared/ beside it) started at 11:31 UTC and had not finished when the working session
+ended, so the CI wall time of the submitted commit is not known. What it showed by 11:57:
+
+- build and tests took under a minute, and the sign-off of ``signoff/coutrim.toml`` began at once;
+- the three whole-modulator runs had used 21 CPU-minutes each and were still running (the same
+  deck took 17 CPU-minutes at tt on a less loaded machine);
+- 44 of the 48 psr runs had finished; three samples at fast, -20 C were past 15 CPU-minutes each
+  in their power-up, which the looser power-up tolerances did not shorten;
+- psr_codes, the comparator samples and the faults had not started.
+
+The run before it, on the commit without the looser power-up tolerances, was stopped after 26
+minutes, when four psr samples at tt, -20 C had spent 20 CPU-minutes each in their power-up.
+The first cut's CI took 4700 s. With psr and psr_codes as they are, this design's CI is
+expected to take longer than the 45-minute target.
 
 What the next part adds
 -----------------------

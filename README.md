@@ -15,7 +15,7 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below come from single-bench runs during the design work (`signoff sim signoff/coutrim.toml BENCH --corner C`, one run a corner and temperature unless samples are given), not from a whole sign-off run: the CI run of this design did not finish within the working session (see `doc/cpu_time.rst`). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C. Every figure in the table is from the schematics with estimated wire loads. The outer DAC core is drawn, and only its own configuration (`signoff/dac_core.toml`) simulates the extracted core.
+The figures below come from single-bench runs during the design work (`signoff sim signoff/coutrim.toml BENCH --corner C`, one run a corner and temperature unless samples are given), not from a whole sign-off run, except where a row says so: the CI run of this design did not finish within the working session (see `doc/cpu_time.rst`). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C. Every figure in the table is from the schematics with estimated wire loads. The outer DAC core is drawn, and only its own configuration (`signoff/dac_core.toml`) simulates the extracted core.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from single-bench runs during the design work (`signoff s
 | startup_final | startup.final_dev_pct (worst) | 2% | 0.67 | 0.49 | 1.02 |
 | dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.054 to 0.132 | | |
 | trim_residual | rc_trim.residual_pct, code held from 27 C (worst) | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
-| psr | psr.psr_db, sample 1 (worst temperature) | 50 dB | 69.1 | 64.7 | 70.9 |
+| psr | psr.psr_db, worst of 8 samples and both temperatures (CI run of b96ea14) | 50 dB | 66.7 | 62.9 | 70.1 (4 samples at -20 C unfinished) |
 | psr_six_high | psr_codes.psr_6h_db, sample 1 | 50 dB | 57.3 at 105 C, none at -20 C | 52.4 | 58.8 |
 | psr_one_high | psr_codes.psr_1h_db, sample 1 | 50 dB | 58.2 at 105 C, none at -20 C | 53.1 | 59.5 |
 | reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.7 | -59.8 |
@@ -41,7 +41,7 @@ The figures below come from single-bench runs during the design work (`signoff s
 | sndr_cal, cal_loss_2pct, agree_dc, agree_sine | model | 68 dB, 2 dB, 0.3 LSB | pending | | |
 | logic_bench, logic_reset, flow rows | logic | | pending | | |
 
-The whole-modulator figures at tt are from a run at 08:15 of the deck with the retuned loop and the first version of the new reference drivers; slow and fast were not run on the final drivers outside CI. On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The supply-rejection figures are from sample 1 at each corner and temperature; an earlier version of the new drivers gave 62.3 to 72.8 dB (psr) and 52.2 to 56.5 dB (psr_codes) over 8 samples at slow.
+The whole-modulator figures at tt are from a run at 08:15 of the deck with the retuned loop and the first version of the new reference drivers; slow and fast were not run on the final drivers outside CI. On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr row is from the unfinished CI run of commit b96ea14 (44 of 48 samples); the psr_codes rows are from sample 1 at each corner and temperature, and an earlier version of the new drivers gave 52.2 to 56.5 dB over 8 samples at slow.
 
 The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS, and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0058% at the worst corner against 0.1% (row unit_systematic of `signoff/dac_core.toml`). Both layout faults are caught there. The layout is shown below (`make layout-png`).
 
