@@ -29,7 +29,7 @@ The figures below come from single-bench runs during the design work (`signoff s
 | startup_final | startup.final_dev_pct (worst) | 2% | 0.67 | 0.49 | 1.02 |
 | dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.054 to 0.132 | | |
 | trim_residual | rc_trim.residual_pct, code held from 27 C (worst) | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
-| psr | psr.psr_db, worst of 8 samples and both temperatures (CI run of b96ea14) | 50 dB | 66.7 | 62.9 | 70.1 (4 samples at -20 C unfinished) |
+| psr | psr.psr_db, worst of 8 samples and both temperatures (CI run of b96ea14) | 50 dB | 66.7 | 62.9 | 70.1, missed: 3 or 4 samples at -20 C give no figure within 30 minutes |
 | psr_six_high | psr_codes.psr_6h_db, sample 1 | 50 dB | 57.3 at 105 C, none at -20 C | 52.4 | 58.8 |
 | psr_one_high | psr_codes.psr_1h_db, sample 1 | 50 dB | 58.2 at 105 C, none at -20 C | 53.1 | 59.5 |
 | reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.7 | -59.8 |
