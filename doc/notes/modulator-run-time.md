@@ -7,7 +7,7 @@ The whole-modulator transient sets the length of CI. The first cut took 1338 s o
 - **trtol of 1.** ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices (the bridges and d_cosim of the calibration logic), and prints "Reducing trtol to 1 for xspice 'A' devices". The truncation-error control of the whole analog circuit then takes about 185 time points a cycle, most of them in the two windows of about 2.5 ns after each clock edge, where the latch pairs, comparators and clock buffers switch. The `xtrtol` variable sets the value used instead; `set xtrtol=7` in [spice] init keeps the usual 7, which gave 107 points a cycle on the same 12 cycles.
 - **The 1 ns step cap.** With trtol at 7 the 1 ns cap of the tran line set most of the points between edges. Without it the step grows to the 3.05 ns print step and a cycle takes about 81 points.
 - **Device bypass.** `.options bypass=1` skips the evaluation of devices whose terminals did not move, which cut the analysis by about 15% in the same 12-cycle comparison.
-- **Two operating points.** The RC-trim measurement of the deck ran an `ac` analysis, which solved the operating point of the whole modulator with gmin stepping, before the transient solved it again after the trim code's reset. Every source of the modulator deck now starts at 0 V (`.param powered = 0`) and comes up with the trim code at that reset, so the first operating point is the dead circuit and the transient's is the only real one.
+- **Two operating points.** The RC-trim measurement ran an `ac` analysis, which solved the whole modulator's operating point with gmin stepping, and a reset then parsed the deck again before the transient solved it once more. The trim block now sets its bit sources with `alter`, so the second parse is gone, but the `ac` still solves the live circuit, so there are still two operating points. Starting every source at 0 V until the code was known was tried and dropped: the transient's operating point, started from the dead circuit, landed with the references dead (0.37 mW).
 
 Every comparison above ran two or four variants side by side on the same loaded machine (12 to 14 cycles at tt, deck copied from a signoff run), so the ratios hold while the absolute times moved with the load.
 
