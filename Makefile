@@ -8,7 +8,7 @@ CONFIG := signoff/coutrim.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout layout-png modulator test check long-record crossed clean
+.PHONY: all deps netlists rtl layout layout-png modulator test check long-record crossed psr-nodeset clean
 
 all: netlists rtl layout
 
@@ -71,6 +71,12 @@ check: deps all
 		signoff run $$config || status=1; \
 	done; exit $$status
 
+# Starting point of the supply-rejection benches, from the tt operating point; committed, made
+# again by hand after a change of the loop filter's blocks
+psr-nodeset: deps all
+	signoff sim $(CONFIG) psr --corner tt --samples 0 --out build/psr_nodeset
+	$(PYTHON) benches/psr_nodeset.py build/psr_nodeset benches/psr_nodeset.inc
+
 # Whole modulator over a long record at tt and slow, about two hours a corner; never part of CI
 LONG_CYCLES ?= 2048
 LONG_WARMUP ?= 96
@@ -82,7 +88,7 @@ long-record: deps all
 		--at cycles=$(LONG_CYCLES) --at warmup=$(LONG_WARMUP) --at tone_bin=$(LONG_TONE_BIN)
 
 # Each block's shortest bench once at three crossed corners of corners/crossed.toml; never part of CI
-CROSSED_BENCHES ?= ota1_loop ota2_loop bias_loops startup rc_trim comparator dac_units dac_select psr
+CROSSED_BENCHES ?= ota1_loop ota2_loop bias_loops startup rc_trim comparator dac_units dac_select psr psr_codes
 CROSSED_CORNERS ?= ss_cold_low_rc:-20 ff_hot_low_vdd:105 ff_cold_high_rc:-20
 
 crossed: deps all

@@ -51,9 +51,28 @@ XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 .model logic_in adc_bridge(in_low = {0.45 * vddd} in_high = {0.55 * vddd} rise_delay = 10p fall_delay = 10p)
 .model logic_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 100p t_fall = 100p)
 
-* KLU and device bypass cut the time of this transient
-.options klu bypass=1
+* KLU cuts the time of this transient. A 1 TOhm shunt from every node to ground gives the
+* inner nodes of the select logic's transistor stacks, which float whenever their stack is off,
+* a defined voltage: without it Newton took about 27 iterations a time point once a unit was
+* under calibration, with it about 5, and the run is six times shorter. It draws 1.8 pA at most
+* from any node, against the 1.9 uA of a DAC unit. Device bypass is not used: with it the
+* operating point of the deck with the drawn core converged falsely at tt, with an inverter
+* whose input was at 0 V sitting at mid-rail; without it the same deck found the live state.
+.options klu rshunt=1e12
 
-* RESET INTEGRATORS
+* INITIAL STATE
+* The integrators start reset. Every latch starts in a set state: with the clock low the DAC
+* flip-flops' masters and the comparators' output latches hold any state, their metastable
+* point included, and the operating point search found that one at fast: the DAC switches then
+* sat half on between the references, 0.41 A flowed from VDDA and VREFP fell to 0.67 V. The
+* flip-flops start at code 0, the comparators at the code of a zero input.
 .ic v(xdut.x1p) = 0.9 v(xdut.x1n) = 0.9 v(xdut.x2p) = 0.9 v(xdut.x2n) = 0.9
+.ic v(xdut.xodac.xdata0.m1) = 0 v(xdut.xodac.xdata1.m1) = 0 v(xdut.xodac.xdata2.m1) = 0
+.ic v(xdut.xodac.xdata3.m1) = 0 v(xdut.xodac.xdata4.m1) = 0 v(xdut.xodac.xdata5.m1) = 0
+.ic v(xdut.xodac.xdata6.m1) = 0 v(xdut.xodac.xdata7.m1) = 0
+.ic v(xdut.xodac.xpark0.m1) = 0 v(xdut.xodac.xpark1.m1) = 0 v(xdut.xodac.xpark2.m1) = 0
+.ic v(xdut.xodac.xpark3.m1) = 0 v(xdut.xodac.xpark4.m1) = 0 v(xdut.xodac.xpark5.m1) = 0
+.ic v(xdut.xodac.xpark6.m1) = 0 v(xdut.xodac.xpark7.m1) = 0
+.ic v(xdut.xquant.qb1) = 0 v(xdut.xquant.qb2) = 0 v(xdut.xquant.qb3) = 0
+.ic v(xdut.d4) = 0 v(xdut.d5) = 0 v(xdut.d6) = 0 v(xdut.d7) = 0
 

@@ -91,9 +91,30 @@ RPKB6 pkb6 vdda 1k
 RPKB7 pkb7 vdda 1k
 
 * DC PATHS
-* Bench-only inductors across each integrator capacitor set the operating point and
-* vanish at 300 kHz. The one of the second integrator spans C2 and Rz together.
-L1P s1p x1n 1k
-L1N s1n x1p 1k
-L2P s2p x2n 1k
-L2N s2n x2p 1k
+* Bench-only differential DC paths around each integrator set the operating point and vanish
+* at 300 kHz. Each acts as a 1 kH inductor on the differential mode alone: it drives the
+* integrator's differential input to its differential output's opposite at DC, and injects
+* equal and opposite currents, so the summing nodes' common mode is set by the input and
+* DAC resistors as in the modulator. The second spans C2 and Rz together.
+BDC1 dc1 0 v = ((v(x1n) - v(x1p)) - (v(s1p) - v(s1n))) / 2
+VDC1 dc1 dcl1 0
+LDC1 dcl1 0 1k
+FDC1P 0 s1p VDC1 1
+FDC1N s1n 0 VDC1 1
+BDC2 dc2 0 v = ((v(x2n) - v(x2p)) - (v(s2p) - v(s2n))) / 2
+VDC2 dc2 dcl2 0
+LDC2 dcl2 0 1k
+FDC2P 0 s2p VDC2 1
+FDC2N s2n 0 VDC2 1
+
+* The operating point search starts from the loop filter's typical operating point. Without it
+* Newton and gmin stepping failed on some mismatch samples at fast, 105 C, and the transient
+* fallback ended with an integrator at a rail.
+.include benches/psr_nodeset.inc
+
+* With the clock held low each comparator's output latch keeps any state. It starts from the
+* one that the integrators' output at zero gives: units 1 to 4 high (the fourth comparator's
+* threshold is zero, either state would do).
+.nodeset v(q1)=1.8 v(q2)=1.8 v(q3)=1.8 v(q4)=1.8 v(q5)=0 v(q6)=0 v(q7)=0
+.nodeset v(xquant.qb1)=0 v(xquant.qb2)=0 v(xquant.qb3)=0 v(xquant.qb4)=0
+.nodeset v(xquant.qb5)=1.8 v(xquant.qb6)=1.8 v(xquant.qb7)=1.8

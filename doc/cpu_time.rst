@@ -3,10 +3,10 @@ Run times
 
 We record the CPU time of one run of each bench and the wall time of the whole CI run. The
 per-run figures are user CPU seconds of single-thread ngspice runs (``/usr/bin/time`` around
-ngspice or ``signoff sim -j 1``) measured while the benches were developed, on the 8-core
-development machine with other simulations running beside them (load average 4 to 15), so
-they read high by up to a third against a quiet machine. They are measured figures, not
-limits.
+``signoff sim``, or the mean over a ``signoff sim -j 3`` batch) on the 8-core machine with
+other simulations running beside them. CPU time on this machine grows with the load of the
+other cores: the same dac_select run took 133 s earlier in the work and 437 s beside four
+other runs. They are measured figures, not limits.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,32 @@ limits.
      - CPU in CI (min)
      - Notes
    * - modulator
-     - 1028 s
+     - 1376 to 1601 s
      - 3
-     - 51
-     - 352 cycles at tt, about 2.9 s a cycle (first cut: 1338 s, 3.8 s a cycle)
-   * - psr_codes
-     - 56 to 243 s
-     - 48
-     - about 110
-     - one transient power-up a code, both gains from one ``.ac``; tt, -20 C took over 300 s
+     - about 75
+     - 352 cycles, 3.9 to 4.5 s a cycle (tt 1454 s, slow 1601 s, fast 1376 s); before the
+       node shunt the runs did not finish in 60 minutes
    * - psr
-     - 80 s to over 15 min
+     - about 9 s
      - 48
-     - over 100
-     - one transient power-up; most samples finish in 1 to 4 minutes, some at fast, -20 C
-       take over 15
-   * - dac_dynamic
-     - 94 to 115 s
+     - about 7
+     - plain operating point from a stored starting point, one ``.ac`` for both gains
+       (before: 80 s to over 30 minutes a run in a transient power-up)
+   * - psr_codes
+     - about 9 s
+     - 48
+     - about 7
+     - as psr, one operating point a code (96 runs of psr and psr_codes: 14 CPU-minutes)
+   * - dac_select
+     - 133 to 437 s
      - 3
-     - 5.5
-     - 23 periods of the real outer-DAC path (first version: 893 to 1179 s)
+     - 7 to 22
+     - every SEL and SWAP pair, two cycles each
+   * - dac_dynamic
+     - 94 to 250 s
+     - 3
+     - 5 to 13
+     - 23 periods of the real outer-DAC path on the drawn core
    * - comparator
      - about 53 s
      - 33
@@ -57,30 +63,15 @@ limits.
      - 6
      - about 7
      - both integrators, quantizer and bias block, fast and slow ramps
-   * - dac_select
-     - 133 s
-     - 3
-     - 7
-     - every SEL and SWAP pair, two cycles each (first cut, unchanged)
    * - dac_units
-     - 3.7 s
-     - 30
-     - 2
-     - 30 mismatch samples at tt
-   * - ref_ripple
-     - about 2 s
+     - 6 s
+     - 30, and 30 in the fault
      - 6
-     - 0.2
-     - references' supply gain at 300 kHz
-   * - bias_loops
-     - about 1 s
-     - 6
-     - 0.1
-     -
-   * - rc_trim
-     - about 2 s
-     - 6
-     - 0.2
+     - 30 mismatch samples at tt on the drawn core
+   * - ref_ripple, bias_loops, rc_trim
+     - 1 to 2 s
+     - 18
+     - under 1
      -
    * - dac_core.toml
      - 95 s wall
@@ -88,34 +79,26 @@ limits.
      - about 3
      - DRC, LVS, extraction with wire resistance, unit currents at three corners, two faults
 
-These add up to about 270 CPU-minutes, which on 8 cores is about 34 minutes if the
-schedule packed the cores; psr_codes alone is 40% of it.
+These add up to about 170 to 190 CPU-minutes. The three whole-modulator runs, about 25
+minutes each, set the shortest possible CI wall time.
 
 CI wall time
 ------------
 
+Not yet measured for this commit; see below once the clean-clone run has finished.
+
 The CI run of commit b96ea14 (``.ci/run`` on a clean clone with an empty HOME and a read-only
-copy of shared/ beside it) started at 11:31 UTC and had not finished when the working session
-ended, so the CI wall time of the submitted commit is not known. What it showed by 11:57:
-
-- build and tests took under a minute, and the sign-off of ``signoff/coutrim.toml`` began at once;
-- the three whole-modulator runs had used 21 CPU-minutes each and were still running (the same
-  deck took 17 CPU-minutes at tt on a less loaded machine);
-- 44 of the 48 psr runs had finished; three samples at fast, -20 C were past 15 CPU-minutes each
-  in their power-up, which the looser power-up tolerances did not shorten;
-- psr_codes, the comparator samples and the faults had not started.
-
-The run before it, on the commit without the looser power-up tolerances, was stopped after 26
-minutes, when four psr samples at tt, -20 C had spent 20 CPU-minutes each in their power-up.
-The first cut's CI took 4700 s. With psr and psr_codes as they are, this design's CI is
-expected to take longer than the 45-minute target.
+copy of shared/ beside it) failed after 4012 s: the three whole-modulator runs had not
+finished after 60 minutes each, and four psr samples at fast, -20 C gave no figure within 30
+minutes. Both causes are mended in this commit (see the notes on the modulator's run time and
+on the supply-rejection operating point).
 
 What the next part adds
 -----------------------
 
 The model (sndr_cal at four seeds and three corners, cal_loss_2pct, and the reruns of the
 comparator fault) must stay within 3 CPU-minutes a run, about 75 CPU-minutes in all. The
-agreement rows add 18 whole-modulator runs of about 160 cycles, about 140 CPU-minutes at
-today's 2.9 s a cycle, and the flow a few minutes. That is about 490 CPU-minutes against
-about 360 that fit into 45 minutes on 8 cores, so psr_codes and the whole-modulator
-transient have to get cheaper first.
+agreement rows add 18 whole-modulator runs of about 160 cycles, about 200 CPU-minutes at
+today's 4 s a cycle, and the flow a few minutes. That is about 460 CPU-minutes against about
+360 that fit into 45 minutes on 8 cores, so the whole-modulator transient has to get cheaper
+first, or the agreement runs shorter.

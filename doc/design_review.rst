@@ -182,11 +182,14 @@ Review of the first circuit
      - Supply-rejection runs at fast, -20 C gave no value, and the start-up bench had only
        the bias block.
      - serious
-     - One power-up per code serves both gains in psr_codes; the start-up bench holds both
-       integrators, the quantizer, VCM from the bias block and a slowly rising input, and
-       checks each integrator's common mode and each OTA's current. A dead OTA and a stuck
-       input common mode both fail it.
-     - Benches psr, psr_codes, startup (rows startup, startup_final).
+     - The supply-rejection benches' DC paths act on the differential mode alone, so their
+       second, starved operating point is gone, and Newton starts from the loop filter's
+       typical operating point; every one of the 96 runs gives a figure without a power-up.
+       The start-up bench holds both integrators, the quantizer, VCM from the bias block and
+       a slowly rising input, and checks each integrator's common mode and each OTA's
+       current. A dead OTA and a stuck input common mode both fail it.
+     - Benches psr, psr_codes, startup (rows psr, psr_six_high, psr_one_high, startup,
+       startup_final).
    * - F5
      - The trim residual row read a code chosen at each temperature.
      - moderate
@@ -212,9 +215,13 @@ Review of the first circuit
    * - F8
      - The whole-modulator transient took 3.8 s a cycle.
      - moderate
-     - trtol back at 7 for the XSPICE devices, no step cap, device bypass; about 2.9 s a
-       cycle. The comparator bench went from 253 s to about 53 s a run; psr_codes still
-       takes 56 to 243 s.
+     - trtol back at 7 for the XSPICE devices and no step cap. The run had since become
+       several times slower: once a unit was under calibration, the floating inner nodes of
+       the select logic's transistor stacks took Newton about 27 iterations a time point. A
+       1 TOhm shunt on every node brings that to about 5; a run takes 3.9 to 4.5 s a cycle of
+       CPU on a shared machine. Device bypass was dropped, because with it the operating
+       point converged falsely. The comparator bench went from 253 s to about 53 s a run and
+       psr_codes from minutes to seconds.
      - ``doc/cpu_time.rst``; ``signoff/pending`` (row modulator_speed).
    * - F9
      - A resonator for the NTF zeros costs the DC channel its infinite gain.

@@ -3,7 +3,7 @@
 The locked corners pair slow process with low supply, cold and high R and C, and fast process with high supply, hot and low R and C. The specification's ranges also allow the crossings below, which corners/crossed.toml defines on top of the sign-off configuration. These runs are not part of CI. Each block's shortest testbench runs once per crossing at the crossing's own temperature, without mismatch samples:
 
 ```
-make crossed                                        # all nine testbenches, psr last
+make crossed                                        # all ten testbenches, psr and psr_codes last
 make crossed CROSSED_BENCHES="rc_trim comparator"   # a subset
 ```
 
@@ -36,9 +36,11 @@ Command as above, run once each (no samples):
 | dac_units | unit_ua | 2.320 | 1.800 | 1.691 | |
 | dac_select | errors of 1008 | 0 | 0 | 0 | 0 max |
 | dac_select | power_uw | 48.4 | 59.9 | 77.6 | |
-| psr | psr_db | no value (stopped) | not run | not run | 50 min |
+| psr | psr_db | 70.4 | 68.2 | 73.5 | 50 min |
+| psr_codes | psr_6h_db | 56.4 | 54.6 | 60.2 | 50 min |
+| psr_codes | psr_1h_db | 56.4 | 54.9 | 60.6 | 50 min |
 
-dac_units ran without mismatch samples, so its spread_pct (below 1e-8%) says nothing and only the unit current is listed. The ota2_loop crossings were run with 30 fF on each second summing node and no wire on the OTA2 outputs and rails. The locked corners moved by up to 1.0 degree when these became the modulator's estimates, so the crossed margins of OTA2 are about one degree pessimistic. The psr runs used a supply-rejection testbench and reference drivers that were still being changed, so they show the state of that work, not a final figure.
+dac_units ran without mismatch samples, so its spread_pct (below 1e-8%) says nothing and only the unit current is listed. The ota2_loop crossings were run with 30 fF on each second summing node and no wire on the OTA2 outputs and rails. The locked corners moved by up to 1.0 degree when these became the modulator's estimates, so the crossed margins of OTA2 are about one degree pessimistic. The psr and psr_codes figures come from a later run, `make crossed CROSSED_BENCHES="psr psr_codes"`, with the differential-only DC paths of the supply-rejection testbenches and the drawn core (wire capacitance); the first runs, with the earlier testbench, gave no value (below).
 
 ## Findings
 
@@ -47,4 +49,4 @@ dac_units ran without mismatch samples, so its spread_pct (below 1e-8%) says not
 - At ff_cold_high_rc the code chosen at 27 C and at 10 C is the same (0), and the 47 C of drift to -20 C leaves 3.65%.
 - OTA1's differential margin is lowest at ss_cold_low_rc among the crossings (59.7 degrees), above the 57.7 degrees of the fast corner at -20 C, which stays the lowest anywhere.
 - The slowest clock edge is 192 ps at ff_hot_low_vdd, 8 ps inside the 200 ps limit, because the fast devices of the clock buffer see the 40 fF spine and sixteen latch pairs with only 1.62 V of gate drive at 105 C.
-- psr gave no value at ss_cold_low_rc. Its transient operating point (optran) had not finished after 9 minutes in one run and 6 minutes in a second, and both runs were stopped, so psr was not run at the other two crossings. It may share its cause with the supply-rejection runs that gave no value at the fast corner, -20 C.
+- psr first gave no value at ss_cold_low_rc: its transient operating point (optran) had not finished after 9 minutes in one run and 6 minutes in a second, and both runs were stopped, so psr was not run at the other two crossings. The cause was the testbench's second operating point, shared with the supply-rejection runs that gave no value at the fast corner, -20 C (see the note on the supply-rejection operating point). With the differential-only DC paths all three crossings give a figure, the lowest 54.6 dB (psr_codes, six units high, ff_hot_low_vdd).

@@ -14,21 +14,13 @@
 
 `signoff run signoff/dac_core.toml` checks DRC (KLayout deck and Magic), LVS (Magic and netgen), and simulates the eight unit currents of the extracted core, with wire resistance, at tt, slow and fast without mismatch (row unit_systematic, 0.1%). It read 0.0058% at fast in a `signoff run signoff/dac_core.toml` of the tree that added the column floorplan, set by the different lengths of the unit ends' routes. The first floorplan, with both switch rows above the array, gave 0.043% and 82,350 um².
 
-The modulator's configuration does not simulate the extracted core yet. With the C-extracted core in the whole modulator, the transient's operating point landed with every latch and logic node near 0.87 V, 0.37 A through VDDA and VREFP at 0.52 V, and the bias block stayed dead for the whole run (0.37 mW). The same deck with the schematic core found the live state at tt. A plain `op` of the schematic deck lands in the same dead state too, so the cause is the operating point's dependence on Newton's path through the bistable latches and the self-biased references, not the drawn core itself; the extracted netlist only moved the path. What was tried, each on a 0.4 us run at tt:
+The modulator's configuration (`signoff/coutrim.toml`) gives dac_core its layout key, so every bench that holds the outer DAC simulates the extracted core, with wire capacitance (`parasitics = "c"`). The wire resistance is judged in the core's own configuration, where it moves the unit currents by 0.006%; in the modulator's benches it would triple the extracted netlist (about 1,800 resistors and 2,400 capacitors against 770 capacitors) for the same figures: psr at slow over 8 samples and both temperatures read 62.58 to 70.32 dB with capacitance alone and 62.60 to 70.35 dB with both. dac_spread over its 30 samples reads 0.054 to 0.132% on the extracted core, against 0.044 to 0.148% on the schematic.
 
-| Attempt | Result |
-|---|---|
-| `.nodeset` on VREFP, VREFN, VCM and the four divider and filter nodes | same dead state |
-| gmin stepping off, so that ngspice steps the sources | source stepping failed, then the same state |
-| a `reset` between the trim measurement and the transient (the first cut's flow) | same dead state |
-| `.ic` on the same seven nodes | the references start right, but 8 cycles took over 8 minutes |
-| a transient operating point (`optran`, 20 us with a 5 us ramp) | stopped after 16 minutes of CPU |
-
-dac_spread and psr therefore still run on the schematic core, and signoff/pending lists it. The row unit_systematic is the extracted core's only simulated figure.
+The first attempt to simulate the extracted core failed: the whole modulator's transient operating point landed with every latch and logic node near 0.87 V, 0.37 A through VDDA and VREFP at 0.52 V. The causes were two, neither of them the drawn core: device bypass let the operating point search report convergence on a state that was no solution, and the DAC flip-flops' master latches could start at their metastable point (see the note on the modulator's run time). Before they were found, nodesets and initial conditions on the reference nodes, source stepping, a reset before the transient and a transient operating point were tried, each on a 0.4 us run at tt, and none helped.
 
 ## Faults
 
-- tests/faults/dac_unit_long.patch draws both segments of unit 1's N-side resistor 10% long. In signoff/dac_core.toml it fails unit_systematic (1.59% at fast). It does not reach dac_spread while the modulator's benches simulate the schematic core.
+- tests/faults/dac_unit_long.patch draws both segments of unit 1's N-side resistor 10% long. In signoff/dac_core.toml it fails unit_systematic (1.59% at fast), and in signoff/coutrim.toml it fails dac_spread (1.55 to 1.68% over the 30 samples, in a `signoff sim` of a patched copy).
 - tests/faults/dac_gate_short.patch puts a metal2 strap across the D3 and DB3 pins, which LVS reports as shorted ports.
 
 Both patches are diffs of the layout script, so they must be made again whenever the lines around them move.

@@ -38,7 +38,7 @@ The reference row assumes that VREFP - VREFN follows the transition count within
 
 ## Results
 
-Runs of `signoff sim signoff/coutrim.toml dac_dynamic --corner CORNER -j 1 --out build/sim_dyn_CORNER` (one run a corner, no mismatch, the corner's own temperature, schematics) on the circuits as they stand. CPU time is user time of the whole command from `/usr/bin/time`, simulation and post script included. CI makes one run at each of the three corners.
+Runs of `signoff sim signoff/coutrim.toml dac_dynamic --corner CORNER -j 1 --out build/sim_dyn_CORNER` (one run a corner, no mismatch, the corner's own temperature) on the circuits as they stand, with the drawn outer DAC core (extracted with wire capacitance) and every other block from its schematic. A later run of the tree with the differential-only supply-rejection paths gave the same figures to four digits. CPU time is user time of the whole command from `/usr/bin/time`, simulation and post script included. CI makes one run at each of the three corners.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -52,6 +52,21 @@ Runs of `signoff sim signoff/coutrim.toml dac_dynamic --corner CORNER -j 1 --out
 | CPU time of the run | 109 s | 115 s | 94 s | |
 
 A second run at tt took 113 s, so the times move by a few percent with the load of the machine. The former sequence (64 settle cycles and about 250 windows) took 893 to 1030 s a run.
+
+## Drawn core against schematic
+
+The same bench at tt with `--schematic` (every block, the outer DAC core included, from its schematic):
+
+| Figure at tt | drawn core | schematic core |
+|---|---|---|
+| transition_ppm | 1544 | 1601 |
+| rise_delay_ps / fall_delay_ps | 6393 / 6506 | 5389 / 5484 |
+| ref_activity_ppm | 569 | 357 |
+| vrefp_kick_mv / vrefn_kick_mv | 5.63 / 6.53 | 3.55 / 5.27 |
+| swap_ppm (park / return) | 2483 / 948 | 680 / 791 |
+| spare_minus_unit_ppm | 43 | 11 |
+
+The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit, so its next fix is in the core's unit-node wiring as much as in the switch drive.
 
 ## Short against long sequence
 

@@ -1,51 +1,23 @@
 # Supply-rejection testbench operating point
 
-psr and psr_codes put a 1 kH inductor across each integrator capacitor. The testbench takes its operating point from ngspice's transient operating point (`optran`) with Newton, gmin and source stepping switched off, and reads both gains from one .ac run on that operating point.
+psr and psr_codes hold the loop filter open at fixed codes and read two gains at 300 kHz from one .ac run. The integrators need a DC path, which the specification's row gives as 1 kH across each integrator capacitor.
 
-- The supplies ramp in 10 ms, while the inductor currents need about 80 ms (L over the summing-node resistance), so the integrators start as they do in the modulator.
-- The power-up lasts 0.5 s with Gear integration and a 5 ms step. At fast, -20 C with the mismatch of sample 1 this left 2.0 mV in all across the inductors.
-- A power-up that stops on a too small time step, or ends away from VCM, is retried with a 1 ms and then a 100 ms ramp. KLU and a junction gmin of 1e-10 S are kept, because the first cut's power-up only finished with them at fast, -20 C with mismatch.
-- The deck reads the .ac run's own operating point (`keepopinfo`) and requires every summing and output node within 50 mV of VCM and less than 5 mV in all across the inductors, a tenth of the live-state window. The first cut asked for 1 mV after a 1 s power-up, which at fast, -20 C now does not finish in 420 s. Otherwise it ends with an error, and so does a failed analysis, so no figure is printed from a starved or unfinished state.
+## Failure
 
-## One power-up for both gains
+With a plain inductor from each summing node to the opposite output, the bench had a second operating point, with both OTAs starved and the summing nodes near 0.1 V: the inductors tie the summing nodes' common mode to the outputs' common mode at DC, and once the OTA inputs fall below about 0.6 V the tail leaves saturation and a lower input common mode lowers the outputs further. The modulator has no such loop, because its summing nodes are set by Rin and the DAC resistors and its capacitors carry no DC. Newton failed from a cold start, gmin and source stepping began at 0 V and ended in the starved state, so the operating point came from a 0.5 s transient power-up for each code. That power-up cost 20 s to over 30 minutes a run depending on corner and sample, and in the CI run of the commit before this change three or four samples at fast, -20 C gave no figure within signoff's 30 minutes. A run with no value fails the sign-off.
 
-Each .ac analysis computes its own operating point, so the first cut paid three power-ups for each code (one checked, one for each gain). Now the input reaches the input sources through a bench-only series LC notch at 300 kHz (1 Ohm, 1 H, 0.281 pF), with both tones on in a single `ac lin 3 300k 300.03k`:
+## Fix
 
-- at 300 kHz the notch removes the input, so the output is the supply response alone;
-- at 300.03 kHz the output holds both tones, and the input part is the output less the 300 kHz supply part, divided by the notch's own output at that frequency.
+1. **Differential-only DC paths.** Each integrator's DC path is now a 1 kH inductor on the differential mode alone: a behavioural source forms half the difference between the output's differential voltage (inverted) and the summing nodes' differential voltage, a 1 kH inductor to ground carries the current that this voltage drives, and two current-controlled sources inject that current into one summing node and draw it from the other. For the differential mode this is the same network as the two inductors; the common mode of the summing nodes is left to Rin and the DAC resistors, as in the modulator, so the starved state no longer exists.
+2. **Starting point.** Newton still failed on 2 of 8 mismatch samples at fast, 105 C, and ngspice's own transient fallback then stopped with an integrator at a rail (the inductor currents settle in about 20 ms, which that fallback does not wait for). Nodesets of the integrator nodes alone, of the references alone, or of the bias block alone each mended one sample and broke the other. The benches now start Newton from the loop filter's operating point at tt, 27 C without mismatch (benches/psr_nodeset.inc, 346 nodes, written by benches/psr_nodeset.py through `make psr-nodeset`), and the comparators' output latches, which hold any state with the clock low and sat at their metastable point at tt, start in the state that a zero input gives.
+3. **Checks kept.** The deck reads the .ac run's own operating point (`keepopinfo`) and requires every summing and output node within 50 mV of VCM; otherwise it ends with an error, so no figure comes from a wrong state.
 
-The input sources are controlled sources behind the same 50 Ohm, so the loop filter sees the same source impedance as before, and the operating point is unchanged. On the same netlist (tt, 27 C, no mismatch) the single run gave 71.511 dB and two separate .ac runs 71.512 dB. The supply gains agreed to 5 digits.
+## Result
 
-| Bench | Power-ups a run, before / after |
-|---|---|
-| psr | 3 / 1 |
-| psr_codes | 6 / 2 |
+`signoff sim` of psr and psr_codes, every corner, temperature and sample (96 runs of psr and psr_codes, 3 cores, this machine): every run gave a figure, none through the transient fallback. On the drawn core with wire capacitance psr reads 62.58 to 81.30 dB, psr_six_high 52.73 to 61.91 dB and psr_one_high 52.55 to 61.53 dB; each worst case is at slow, 105 C. The 96 runs took 14 CPU-minutes in all, against hours for the power-ups.
 
-The CPU time of a power-up depends strongly on the corner and on the integration settings, and we found no setting that is short everywhere. One psr run (sample 1 unless marked, one thread, on a machine shared with other runs) took:
+The figures moved with the change of DC path. On the schematic core at tt, 27 C without mismatch psr read 71.19 dB with the two inductors and the power-up at loose tolerances, and 71.89 dB with the differential-only paths. The summing nodes' common mode is the only DC difference (0.8996 V against the outputs' 0.8964 V, as the modulator has it), so the new figure is the one that describes the modulator.
 
-| Power-up setting | tt, 27 C (no mismatch) | slow, -20 C | slow, 105 C | fast, -20 C |
-|---|---|---|---|---|
-| Gear, 5 ms step, 0.5 s (kept) | | | 18 s | 58 s |
-| Gear, 5 ms step, 1 s (first cut) | 22 s | 44 s | | 123 s |
-| Gear, 2 ms step, 0.4 s | 23 s | 120 s | | 58 s |
-| trapezoidal, 2 ms step, 0.4 s | 27 s | over 285 s a power-up in psr_codes | | 39 s |
+## Before this fix
 
-With the kept setting one psr_codes run took 67 s at slow, -20 C, 67 s and 56 s at slow, 105 C (samples 1 and 2), 82 s at tt, 105 C and 74 s at fast, 105 C. At tt, -20 C (samples 1 and 2) it did not finish in 300 s and 360 s, and at fast, -20 C (sample 1) it took 243 s. With the 1 s setting the fast, -20 C run did not finish in 420 s.
-
-About 6 s of each run is netlist parsing, and a power-up at tt takes about 6,000 Newton iterations, most of them in the first 20 ms. At fast, -20 C it takes 14,000 to 18,000. The first cut's design took 84 s at slow, -20 C with the 2 ms setting, so the spread is not new with the new drivers. The run time is not yet well under a minute at every corner.
-
-## Why the power-up
-
-The starved state is a real second solution of the testbench, not of the modulator. The inductors tie each summing node to the opposite output at DC, so the input common mode follows the output common mode. Once the inputs fall below about 0.6 V the tail leaves saturation, and a lower input common mode lowers the outputs further. In the modulator the summing nodes are set by Rin and the DAC resistors and this loop does not exist. With `.nodeset` of the summing and output nodes at 0.9 V the operating point was the working one only at tt, 27 C and fast, 27 C.
-
-The OTA's own common-mode regulation is sound. With the differential loop closed and the input common mode forced (ideal bias, slow, -20 C), the ota1 output common mode moves from 0.889 V to 0.905 V for inputs from 0.75 V to 1.3 V and ota2 alike.
-
-Newton does not converge from a cold start in this deck at any corner, even with nodesets at the exact solution on 65 named nodes. ngspice then falls back to gmin or source stepping, and both start with every node at 0 V, inside the starved state's basin.
-
-## Dead states at fast, -20 C
-
-With the first cut, 7 of 8 psr_codes samples and one psr sample at fast, -20 C ended in the starved state for every ramp. With the new reference drivers the runs of fast, -20 C that were made (sample 1 of both decks; the samples listed in the supply-rejection note) find the working state with the first 10 ms ramp. The bias block's own operating point is in the bias note.
-
-## Power-up tolerances
-
-In the first CI run of the new reference drivers, four of the eight psr samples at tt, -20 C were still inside their first 0.5 s power-up after 20 minutes of CPU each, while the other four had finished in 2 to 4 minutes. The power-up now runs with reltol 1e-2, abstol 1 nA and vntol 0.1 mV. Sample 2 at tt, -20 C then finished in 81 s (68.20 dB), and samples 1 and 3 read 69.1529 and 74.369 dB against 69.1529 and 74.3689 dB with the usual tolerances, because the operating point for the .ac is still converged at the end of the ramp. psr_codes takes the same setting.
+One .ac run with both tones serves both gains (a bench-only series LC notch at 300 kHz removes the input tone from the 300 kHz point; the input gain is read 30 Hz higher with the supply part taken off). This is unchanged. The power-up settings tried before (Gear and trapezoidal, 2 ms and 5 ms steps, 0.4 to 1 s, tenfold looser Newton tolerances) and their run times are in the history of this note; none was short at every corner.
