@@ -85,7 +85,16 @@ minutes each, set the shortest possible CI wall time.
 CI wall time
 ------------
 
-Not yet measured for this commit; see below once the clean-clone run has finished.
+The CI run of commit c9721d1 (``.ci/run`` on a clean clone with an empty HOME and a read-only
+copy of shared/ beside it) took 2072 s (34.5 minutes) of wall time and 174 CPU-minutes, with
+the two 2048-cycle whole-modulator runs of ``make long-record`` on two of the eight cores
+throughout. Build and tests took about a minute. All benches but the three whole-modulator
+runs had finished after about 26 minutes; those ended at about 31 minutes, and the fault run
+and ``signoff/dac_core.toml`` took the rest. It failed on one item only: the pending list
+still held the stretch row sndr_cal_stretch, under which nothing fails.
+
+The CI run of the submitted commit, which differs from c9721d1 only in that pending row and
+in documents, is recorded below when it has finished.
 
 The CI run of commit b96ea14 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) failed after 4012 s: the three whole-modulator runs had not

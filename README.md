@@ -15,39 +15,40 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below come from single-bench runs during the design work (`signoff sim signoff/coutrim.toml BENCH --corner C`, one run a corner and temperature unless samples are given), not from a whole sign-off run, except where a row says so: the CI run of this design did not finish within the working session (see `doc/cpu_time.rst`). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C. Every figure in the table is from the schematics with estimated wire loads. The outer DAC core is drawn, and only its own configuration (`signoff/dac_core.toml`) simulates the extracted core.
+The figures below are from the CI run of commit c9721d1 (`.ci/run` on a clean clone with an empty HOME, 15:35 to 16:09 UTC on 20 December 2026), whose circuits and benches are those of this tree; that run failed only because the pending list still held the stretch row sndr_cal_stretch, which is now gone from it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 78.40 dB | | |
-| power | modulator.power_mw | 4 at tt | 2.02 mW | | |
-| swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | | |
+| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 78.99 dB | 81.24 dB | 80.57 dB |
+| power | modulator.power_mw | 4 at tt | 2.02 mW | 1.61 mW | 2.65 mW |
+| swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | 0 | 0 |
 | pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg | 65.7, 71.5 | 73.0, 74.1 | 57.7, 68.4 |
-| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg (worst) | 55 deg | 75.0, 84.5 | 80.8, 87.7 | 68.3, 81.6 |
-| pm_bias | bias_loops.pm_min_deg (worst) | 55 deg | 62.3 | 63.9 | 61.0 |
-| startup | startup.settle_us (worst) | 20 us | 12.35 | 16.05 | 9.25 |
-| startup_final | startup.final_dev_pct (worst) | 2% | 0.67 | 0.49 | 1.02 |
+| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg | 55 deg | 75.0, 84.5 | 80.8, 87.7 | 68.3, 81.6 |
+| pm_bias | bias_loops.pm_min_deg | 55 deg | 62.3 | 63.9 | 61.0 |
+| startup | startup.settle_us | 20 us | 12.35 | 16.05 | 9.25 |
+| startup_final | startup.final_dev_pct | 2% | 0.67 | 0.49 | 1.02 |
 | dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.054 to 0.132 | | |
-| trim_residual | rc_trim.residual_pct, code held from 27 C (worst) | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
-| psr | psr.psr_db, worst of 8 samples and both temperatures (CI run of b96ea14) | 50 dB | 66.7 | 62.9 | 70.1, missed: 3 or 4 samples at -20 C give no figure within 30 minutes |
-| psr_six_high | psr_codes.psr_6h_db, sample 1 | 50 dB | 57.3 at 105 C, none at -20 C | 52.4 | 58.8 |
-| psr_one_high | psr_codes.psr_1h_db, sample 1 | 50 dB | 58.2 at 105 C, none at -20 C | 53.1 | 59.5 |
+| psr | psr.psr_db, worst of 8 samples | 50 dB | 65.8 | 62.6 | 68.1 |
+| psr_six_high | psr_codes.psr_6h_db, worst of 8 samples | 50 dB | 56.1 | 52.7 | 58.6 |
+| psr_one_high | psr_codes.psr_1h_db, worst of 8 samples | 50 dB | 56.0 | 52.5 | 58.5 |
 | reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.7 | -59.8 |
+| trim_residual | rc_trim.residual_pct, code held from 27 C | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
 | dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1544 | 2557 (missed) | 712 |
 | dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 569 (missed) | 566 (missed) | 591 (missed) |
 | dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2483 | 3424 (missed) | 2037 |
+| select_decode | dac_select.errors | 0 | 0 | 0 | 0 |
 | comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 6.62 to 9.38 | | |
-| comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.65, 132 | 0.82, 163 | 0.56, 177 |
+| comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.67, 144 | 0.82, 163 | 0.56, 177 |
 | sndr_cal, cal_loss_2pct, agree_dc, agree_sine | model | 68 dB, 2 dB, 0.3 LSB | pending | | |
 | logic_bench, logic_reset, flow rows | logic | | pending | | |
 
-The whole-modulator figures at tt are from a run at 08:15 of the deck with the retuned loop and the first version of the new reference drivers; slow and fast were not run on the final drivers outside CI. On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr row is from the unfinished CI run of commit b96ea14 (44 of 48 samples); the psr_codes rows are from sample 1 at each corner and temperature, and an earlier version of the new drivers gave 52.2 to 56.5 dB over 8 samples at slow.
+On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.58 dB at worst).
 
-The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS, and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0058% at the worst corner against 0.1% (row unit_systematic of `signoff/dac_core.toml`). Both layout faults are caught there. The layout is shown below (`make layout-png`).
+The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0058% at the worst corner against 0.1% (row unit_systematic). The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 
 ![Outer DAC core](doc/dac_core_layout.png)
 
-The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`).
+The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs at tt and slow (`make long-record`) were started on this tree; their result is listed in `signoff/pending` until it is recorded here.
 
 Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 
@@ -83,6 +84,7 @@ make test         # builds everything and runs the tests
 | `make layout-png` | renders the drawn core to `doc/dac_core_layout.png` |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make long-record` | runs the whole modulator over 2048 cycles at tt and slow and reports the SNDR by FFT |
+| `make psr-nodeset` | writes the supply-rejection benches' starting point (`benches/psr_nodeset.inc`) from the tt operating point |
 
 ## Layout of the repository
 
