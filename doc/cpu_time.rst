@@ -93,8 +93,11 @@ runs had finished after about 26 minutes; those ended at about 31 minutes, and t
 and ``signoff/dac_core.toml`` took the rest. It failed on one item only: the pending list
 still held the stretch row sndr_cal_stretch, under which nothing fails.
 
-The CI run of the submitted commit, which differs from c9721d1 only in that pending row and
-in documents, is recorded below when it has finished.
+The CI run of commit 946e747, which differs from c9721d1 only in that pending row and in
+documents, passed (SIGNOFF OPEN for coutrim, SIGNOFF PASS for dac_core) in 2054 s (34.2
+minutes) of wall time and 170 CPU-minutes, again with the two long-record runs on two cores,
+and gave the same 31 figures. The commits after it change documents and the wording of
+pending rows only.
 
 The CI run of commit b96ea14 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) failed after 4012 s: the three whole-modulator runs had not

@@ -66,7 +66,7 @@ The same bench at tt with `--schematic` (every block, the outer DAC core include
 | swap_ppm (park / return) | 2483 / 948 | 680 / 791 |
 | spare_minus_unit_ppm | 43 | 11 |
 
-The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit, so its next fix is in the core's unit-node wiring as much as in the switch drive.
+The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit. In the extracted netlist (capacitance of the CI run of c9721d1) PK1 couples 1.76 fF to OUTP and AP1 together but 1.79 fF to OUTN and AN1, PKB1 0.40 against 0.47 fF, and AP1 carries 21.1 fF in all against 23.1 fF on AN1: the P and N resistors of a unit sit in different columns, so their routes to the switch rows differ. On a 1.8 V gate swing a few hundredths of a fF of imbalance is a few hundred ppm of I_unit T, so the next fix is to draw the P and N routes of each unit alike, as well as to let PK and PKB switch together.
 
 ## Short against long sequence
 
