@@ -66,7 +66,7 @@ The same bench at tt with `--schematic` (every block, the outer DAC core include
 | swap_ppm (park / return) | 2483 / 948 | 680 / 791 |
 | spare_minus_unit_ppm | 43 | 11 |
 
-The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit. In the extracted netlist (capacitance of the CI run of c9721d1) PK1 couples 1.76 fF to OUTP and AP1 together but 1.79 fF to OUTN and AN1, PKB1 0.40 against 0.47 fF, and AP1 carries 21.1 fF in all against 23.1 fF on AN1: the P and N resistors of a unit sit in different columns, so their routes to the switch rows differ. On a 1.8 V gate swing a few hundredths of a fF of imbalance is a few hundred ppm of I_unit T, so the next fix is to draw the P and N routes of each unit alike, as well as to let PK and PKB switch together.
+The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit. In the extracted netlist (capacitance of the CI run of c9721d1) PK1 couples 1.76 fF to OUTP and AP1 together but 1.79 fF to OUTN and AN1, PKB1 0.40 against 0.47 fF, and AP1 carries 21.1 fF in all against 23.1 fF on AN1: the P and N resistors of a unit sit in different columns, so their routes to the switch rows differ. On a 1.8 V gate swing a few hundredths of a fF of imbalance is a few hundred ppm of I_unit T, so the next fix is to draw the P and N routes of each unit alike, as well as to let PK and PKB switch together. As a check of this reading, the deck of the CI run of 946e747 at slow was run again with every capacitance from a PK or PKB net to OUTP and APk replaced by the mean of it and its counterpart to OUTN and ANk in the extracted netlist; nothing else changed. The park then read 2724 ppm against 3424 ppm (return 1862 against 1965 ppm), and the transition and reference figures stayed within 0.1 ppm. The rest of the excess over the schematic's 680 ppm is not explained by these couplings; the 2 fF between AP and AN is the next suspect.
 
 ## Short against long sequence
 
