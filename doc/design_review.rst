@@ -166,7 +166,8 @@ Review of the first circuit
      - The dynamic DAC bench found the cause in three parts: VREFP - VREFN follows the
        switching activity, a unit's fall lags its rise by about 77 ps, and a park or return
        injects charge. The reference drivers were redesigned (activity 1291 to 2122 ppm down
-       to 566 to 591 ppm), the rest is open.
+       to 566 to 591 ppm), the rest is open. The whole modulator now reads 78.99 dB at tt,
+       81.24 dB at slow and 80.57 dB at fast on the drawn core (CI run of 946e747).
      - Bench dac_dynamic (rows dac_transition, dac_reference_activity, dac_swap_charge, each
        pending with its attempts).
    * - F3
