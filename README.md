@@ -48,7 +48,7 @@ The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS i
 
 ![Outer DAC core](doc/dac_core_layout.png)
 
-The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator run at tt (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of this tree on the drawn core, started at 15:17 UTC on 20 December 2026, 147 CPU-minutes) gives 72.48 dB, against 76.81 dB for the model's ideal loop on the same record; OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output. The run at slow, started with it, had not finished when this was written, and stays listed in `signoff/pending`.
+The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of this tree on the drawn core from 15:17 to 18:05 UTC on 20 December 2026, about 150 CPU-minutes a corner) give 72.48 dB at tt and 75.21 dB at slow, against 76.81 dB for the model's ideal loop on the same record; at tt OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output.
 
 Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 
