@@ -62,6 +62,11 @@ CCODE5 q5 0 3f
 CCODE6 q6 0 3f
 CCODE7 q7 0 3f
 
+* KLU, a 1 TOhm shunt on every node for the inner nodes of the decoders' stacks that float while
+* their stack is off (1.8 pA at most), and device bypass for the latches that hold; the levels are
+* read at most every 1 ns between edges. Together they make the run several times shorter.
+.options klu rshunt=1e12 bypass=1
+
 .control
 save v(vdda) v(xdut.q0) v(xdut.qb0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
@@ -70,7 +75,7 @@ save v(vdda) v(xdut.q0) v(xdut.qb0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(ckdrive) v(ckbdrive) i(vdda) i(vck) i(vckb)
 let tstep = 0.1n
 let tstop = 5n + 33 * 48.828125n
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 1n
 linearize
 
 let period = 48.828125n

@@ -55,10 +55,16 @@ XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 * inner nodes of the select logic's transistor stacks, which float whenever their stack is off,
 * a defined voltage: without it Newton took about 27 iterations a time point once a unit was
 * under calibration, with it about 5, and the run is six times shorter. It draws 1.8 pA at most
-* from any node, against the 1.9 uA of a DAC unit. Device bypass is not used: with it the
-* operating point of the deck with the drawn core converged falsely at tt, with an inverter
-* whose input was at 0 V sitting at mid-rail; without it the same deck found the live state.
-.options klu rshunt=1e12
+* from any node, against the 1.9 uA of a DAC unit.
+* Device bypass skips the evaluation of a transistor whose terminals did not move, which most of
+* the latches and logic do for most of a cycle. A charge tolerance of 0.1 fC (ngspice's default
+* is 0.01 fC) lets the steps grow on the small internal nodes of the latches. Together they take
+* about 40% off the transient. Against a run at reltol = 1e-4, the integrator's step a half cycle
+* is as close as with the defaults (0.14 mV rms against 0.12 mV, over 37 half cycles); a charge
+* tolerance of 0.3 fC, reltol = 2e-3 or a step cap above the print step lost that accuracy.
+* Bypass once let the operating point converge falsely (an inverter with 0 V in at mid-rail, the
+* references collapsed and 0.4 A from VDDA), so the deck checks the supply current at the start.
+.options klu rshunt=1e12 bypass=1 chgtol=1e-13
 
 * INITIAL STATE
 * The integrators start reset. Every latch starts in a set state: with the clock low the DAC

@@ -5,51 +5,12 @@
 .option klu
 
 .control
-* Each code is a new operating point, ngspice's own (Newton, then gmin stepping), kept for the
-* check below. With the differential-only DC paths of the loop filter include the bench has no
-* second state, so no power-up is needed.
+* Each code is a new operating point.
+set bench = psr_codes
 foreach code 6 1
   alterparam ones = $code
   reset
-  option keepopinfo
-  ac lin 3 300k 300.03k
-  let points = 0
-  let points = length(frequency)
-  if points < 3
-    echo "psr_codes: ac analysis failed"
-    quit 1
-  end
-  set acplot = "$curplot"
-  setplot previous
-  let supply_level = real(v(vdda))
-  if supply_level < 1.5
-    echo "psr_codes: no operating point was kept for the check"
-    quit 1
-  end
-  let worst = abs(v(x1p) - v(vcm))
-  foreach node x1n s1p s1n x2p x2n s2p s2n
-    let offset = abs(v($node) - v(vcm))
-    if offset > worst
-      let worst = offset
-    end
-  end
-  if worst > 0.05
-    echo "psr_codes: integrators not at their live operating point, a node is $&worst V from VCM"
-    quit 1
-  end
-  setplot $acplot
-
-  * GAINS
-  * The output at 300 kHz is the supply response alone. At 300.03 kHz it holds both tones,
-  * so the supply part is taken off before dividing by the input that passed the notch.
-  let out = v(x2p) - v(x2n)
-  let supply_gain = mag(out[0])
-  let signal_gain = mag((out[2] - out[0]) / v(notch)[2])
-  if supply_gain <= 0 or signal_gain <= 0
-    echo "psr_codes: ac analysis gave no gain"
-    quit 1
-  end
-  let psr = 20 * log10(signal_gain / supply_gain)
+  .include benches/psr_measure.inc
   echo "psr_{$code}h_db = $&psr"
 end
 .endc

@@ -238,9 +238,9 @@ foreach side {-1 1} column {-1 32} {
 pin VSSA metal1 [expr {-$ring_x}] $y_array
 
 # Bottom joins: column k to column 31 - k on track k below the array
-set track_pitch 0.7
+set join_pitch 0.7
 for {set k 0} {$k < 16} {incr k} {
-  set ty [expr {$y_bottom - 3.0 - $k * $track_pitch}]
+  set ty [expr {$y_bottom - 3.0 - $k * $join_pitch}]
   foreach column [list $k [expr {31 - $k}]] {
     set cx [column_x $column]
     vbar metal1 $cx [lindex $column_bottom [expr {$column + 1}]] $ty 0.4
@@ -254,6 +254,11 @@ for {set k 0} {$k < 16} {incr k} {
 # steering rows right of it, unit 0 at the top. Unit ends rise from the heads to a track above the
 # array, run out on metal2 and come down a vertical channel on metal3 beside their own column.
 set gap 1.4
+# Tracks and channels of the unit ends at twice the metal pitch: at 0.7 and 0.8 um the P and N
+# ends of a unit coupled 7.6 fF to each other and 2 to 4 fF to the next unit's ends, and that
+# charge, moved by the dump switches, is most of a park's error.
+set track_pitch 1.4
+set channel_pitch 1.6
 set channel_base [expr {$y_top + 3.0}]
 set crossover_y [expr {$channel_base + 16 * $track_pitch + 1.5}]
 set bar_vrefp 2.4
@@ -263,8 +268,8 @@ set bar_gate 1.5
 set bar_rp 0.6
 
 proc channel_x {side k} {
-  global ring_x
-  return [expr {$side * ($ring_x + 2.0 + 0.8 * $k)}]
+  global ring_x channel_pitch
+  return [expr {$side * ($ring_x + 2.0 + $channel_pitch * $k)}]
 }
 
 proc track_y {k} {
@@ -289,7 +294,7 @@ proc unit_end {side column k bar_x bar_y} {
 
 # REFERENCE COLUMN
 # left to right in each row: MRPP, MRPN, MRNN, MRNP
-set ref_right [expr {-($ring_x + 2.0 + 0.8 * 16 + 1.5)}]
+set ref_right [expr {-($ring_x + 2.0 + $channel_pitch * 16 + 1.5)}]
 set x_np [expr {$ref_right - 1.315}]
 set x_nn [expr {$x_np - 1.315 - $gap - 1.74}]
 set x_pn [expr {$x_nn - 1.74 - $gap - 1.74}]
@@ -352,7 +357,7 @@ pin VREFN metal3 $spine_vrefn [expr {$ref_bottom + $bar_vrefn}]
 
 # STEERING COLUMN
 # left to right in each row: MPSP, MNDMP, MPDMP, MPSN
-set st_left [expr {$ring_x + 2.0 + 0.8 * 16 + 1.5}]
+set st_left [expr {$ring_x + 2.0 + $channel_pitch * 16 + 1.5}]
 set x_sp [expr {$st_left + 2.115}]
 set x_dn [expr {$x_sp + 2.115 + $gap + 1.0}]
 set x_dp [expr {$x_dn + 1.0 + $gap + 1.155}]

@@ -68,6 +68,19 @@ The same bench at tt with `--schematic` (every block, the outer DAC core include
 
 The drawn core's wiring delays both edges by about 1 ns, raises the reference kicks and the activity by half, and triples the charge of a park. The park's charge is the one that misses its limit. In the extracted netlist (capacitance of the CI run of c9721d1) PK1 couples 1.76 fF to OUTP and AP1 together but 1.79 fF to OUTN and AN1, PKB1 0.40 against 0.47 fF, and AP1 carries 21.1 fF in all against 23.1 fF on AN1: the P and N resistors of a unit sit in different columns, so their routes to the switch rows differ. On a 1.8 V gate swing a few hundredths of a fF of imbalance is a few hundred ppm of I_unit T, so the next fix is to draw the P and N routes of each unit alike, as well as to let PK and PKB switch together. As a check of this reading, the deck of the CI run of 946e747 at slow was run again with every capacitance from a PK or PKB net to OUTP and APk replaced by the mean of it and its counterpart to OUTN and ANk in the extracted netlist; nothing else changed. The park then read 2724 ppm against 3424 ppm (return 1862 against 1965 ppm), and the transition and reference figures stayed within 0.1 ppm. The rest of the excess over the schematic's 680 ppm is not explained by these couplings; the 2 fF between AP and AN is the next suspect.
 
+## Where the park's charge sits, and the wider channels
+
+Three more runs of the slow deck that signoff wrote for the tree of 3417da8 (`signoff sim signoff/coutrim.toml dac_dynamic --corner slow`), each with one change to the extracted dac_core and post-processed by the bench's own script, read the park as follows (3424 ppm as drawn):
+
+| Change to the extracted core at slow | park ppm | return ppm |
+|---|---|---|
+| none | 3424 | 1965 |
+| every capacitance on AP0, AN0, AP1 and AN1 removed | 1868 | 1159 |
+| AP0 and AN0 given as much capacitance as AP1 and AN1 | 3421 | 2017 |
+| every capacitance on OUTP and OUTN inside the core removed | 2945 | 2176 |
+
+The wiring of the swapped units' resistor ends carries about half of the park's charge, and the difference between the spare's and unit 1's ends none of it. Of unit 1's 21 to 23 fF, 7.55 fF was between its own P and N ends and 2.3 to 4.2 fF to the next units' ends. While the unit steers, its ends sit a switch drop (about 3 mV at slow) on either side of the summing nodes; parked, the dump joins them; so each park and return moves that charge. The third attempt at the row drew the tracks and channels of the unit ends at twice the metal pitch (layout note). The same slow bench on the new layout read park 3075 ppm, return 1927 ppm, transition 2498 ppm and reference activity 539 ppm (before: 3424, 1965, 2557 and 566). The row still misses at slow. What is left between the P and N ends is mostly inside the dump switches and the adjacent resistor columns, and the rest of the excess over the schematic comes with the summing-node wiring and the PK and PKB couplings above.
+
 ## Short against long sequence
 
 The long sequence was run at tt on the same tree, once as it was (start X1 = 0, 1 ns largest step, static fit over its 43 quiet windows) and once with the new start of X1, both with ngspice on the deck that signoff wrote and post-processed by the long sequence's own script. The short deck was also run once with the 1 ns step. The CPU times of the two middle columns are ngspice alone.

@@ -6,7 +6,7 @@ The whole-modulator transient sets the length of CI. The first cut took 1338 s o
 
 - **trtol of 1.** ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices (the bridges and d_cosim of the calibration logic), and prints "Reducing trtol to 1 for xspice 'A' devices". The truncation-error control of the whole analog circuit then takes about 185 time points a cycle, most of them in the two windows of about 2.5 ns after each clock edge, where the latch pairs, comparators and clock buffers switch. The `xtrtol` variable sets the value used instead; `set xtrtol=7` in [spice] init keeps the usual 7, which gave 107 points a cycle on the same 12 cycles.
 - **The 1 ns step cap.** With trtol at 7 the 1 ns cap of the tran line set most of the points between edges. Without it the step grows to the 3.05 ns print step and a cycle takes about 81 points.
-- **Device bypass.** `.options bypass=1` skips the evaluation of devices whose terminals did not move, which cut the analysis by about 15% in the same 12-cycle comparison. It was dropped again: see "Operating point" below.
+- **Device bypass.** `.options bypass=1` skips the evaluation of devices whose terminals did not move. It was dropped once, because with it the operating point converged falsely (see "Operating point"), and is used again with a check of the start, below.
 - **Two operating points.** The RC-trim measurement ran an `ac` analysis, which solved the whole modulator's operating point with gmin stepping, and a reset then parsed the deck again before the transient solved it once more. The trim block now sets its bit sources with `alter`, so the second parse is gone, but the `ac` still solves the live circuit, so there are still two operating points. Starting every source at 0 V until the code was known was tried and dropped: the transient's operating point, started from the dead circuit, landed with the references dead (0.37 mW).
 
 Every comparison above ran two or four variants side by side on the same loaded machine (12 to 14 cycles at tt, deck copied from a signoff run), so the ratios hold while the absolute times moved with the load.
@@ -33,7 +33,39 @@ Two dead operating points were found, both with the references collapsed and 0.3
 - At fast, with the schematic core, every DAC flip-flop's master latch sat at its metastable point (0.97 V): with the clock low the masters and the comparators' output latches hold any state, and the DAC switches then sat half on between the references. The deck now starts every master latch at code 0 and every comparator output latch at the code of a zero input (`.ic`), as the integrators already started reset.
 - At tt, with the drawn core, the operating point search reported convergence with an inverter of the clock buffer at 0.98 V while its input was at 0 V and a pfet carrying 216 uA into a gate node: not a solution at all. The same deck without device bypass found the live state. Bypass is therefore not used.
 
-## Result
+## Bypass and charge tolerance
+
+A second round of comparisons ran 1 us (20.5 cycles) of the tt deck that signoff wrote for the tree of 3417da8, with `rusage everything`, three variants at a time, against a reference run with reltol = 1e-4. The figure of accuracy is X1 (the first integrator's differential output) at the clock edges' breakpoints, where every run has a time point: the error of its change over each half cycle, and the spread of its difference from the reference about its mean, over the 37 half cycles before any code differs.
+
+| Variant (tt, 1 us) | Time points | Newton iterations | Transient CPU | Step error rms | X1 spread |
+|---|---|---|---|---|---|
+| the deck (defaults) | 1674 | 8692 | 84.0 s | 0.12 mV | 0.08 mV |
+| bypass | 1672 | 8695 | 67.6 s | 0.17 mV | 0.40 mV |
+| bypass, chgtol = 1e-13 | 1181 | 6556 | 49.4 s | 0.14 mV | 0.41 mV |
+| bypass, chgtol = 3e-13 | 1067 | 6016 | 46.5 s | 0.39 mV | |
+| bypass, chgtol = 1e-12 | 953 | 6212 | 45.3 s | 31.6 mV (codes wrong) | |
+| step cap 12.2 ns | 1541 | 8255 | 64.2 s | 0.85 mV | 0.56 mV |
+| reltol = 2e-3, chgtol = 1e-13, bypass, step cap 12.2 ns | 938 | 5363 | 27.7 s | 3.5 mV | |
+
+At slow the same comparison gave 0.04 mV step error and 0.04 mV spread for the defaults, 0.13 mV and 0.18 mV with bypass and chgtol = 1e-13, whose transient took 53.7 s against 95.7 s. The CPU figures of one table ran side by side at the same load.
+
+The deck now uses bypass with chgtol = 1e-13 (0.1 fC; ngspice's default is 0.01 fC) and keeps the 3.05 ns step cap and the default reltol. Its error in X1 is a few tenths of a mV that do not accumulate (the trend is under 0.04 mV a half cycle). Referred to the input through the first integrator (X1 = (Vin - Vdac) / sRC with R = 30 kOhm, C1 = 2.657 pF), 0.4 mV at X1 is 64 uV at 320 kHz and 16 uV at the 80 kHz tone, 79 and 91 dB below the 0.566 V peak of the -3 dBFS tone, and only a part of it lies in the band. The short record's figure moves by several dB between two runs of the same circuit whose trajectories part (below), so a difference in sndr_short_db between two option sets shows nothing either way; the 2048-cycle record is the comparison that can.
+
+Setting bypass only after the operating point (`stop when`, then `option bypass=1` and `resume`) was tried so that the operating point would be solved without it: the run took as long as one without bypass, so the option did not reach the running analysis. Bypass is therefore on from the start, and the deck fails at once if the transient starts with more than 10 mA from VDDA (a live start draws about 1 mA, the false state drew 0.4 A). The operating points at tt, slow and fast were live in the runs below.
+
+Runs of `signoff sim signoff/coutrim.toml modulator --corner C` with these options (layout as of 3417da8, three runs side by side and up to three other simulations on the machine):
+
+| Corner | sndr_short_db | power_mw | swap_errors | CPU | CPU a cycle |
+|---|---|---|---|---|---|
+| tt | 78.42 | 2.02 | 0 | 770 s | 2.19 s |
+| slow | 75.22 | 1.61 | 0 | 769 s | 2.18 s |
+| fast | 76.78 | 2.65 | 0 | 774 s | 2.20 s |
+
+Against the runs with the default tolerances (78.99, 81.24 and 80.57 dB in the CI run of 946e747) the short-record figures are lower at slow and fast by 6.0 and 3.8 dB. That is within the figure's own scatter: the ideal loop of model/coutrim, run 40 times with the tone's amplitude moved by 0 to 39 ppm, reads sndr_short between 81.84 and 86.79 dB (standard deviation 1.5 dB), and 40 times with DC offsets of 0 to 0.004 of a unit, between 77.64 and 86.14 dB (2.1 dB), because the trajectories part and the 256-cycle record holds only eight periods of the tone. Power and the swap path agree.
+
+The target of 1.5 s a cycle is still not reached: about 2.2 s a cycle under load.
+
+## Result (before bypass)
 
 Runs of `signoff sim signoff/coutrim.toml modulator --corner C` on the tree with these changes and the drawn core (wire capacitance), 352 cycles each, with two to six other simulations on the machine:
 
@@ -49,5 +81,6 @@ The target of 1.5 s a cycle is not reached; the CI figures are in doc/cpu_time.r
 
 - Gear integration took more time points than the trapezoidal rule.
 - Bridge delays of 1 fs and 1 ns output ramps changed nothing measurable once trtol was 7; the logic and its bridges cost about 12% of the run.
-- `chgtol=1e-13` with `abstol=1e-10` and `vntol=1e-5` took 34% fewer time points (757 s for the whole run), but the record read 77.31 dB against 78.40 dB on the same circuit. The short-record figure scatters by that much between start phases, so the difference is not shown to be a loss of accuracy, and it is not shown not to be one either, so the default tolerances stay.
-- `reltol=2e-3` took 21% fewer points and was not pursued, for the same reason.
+- `chgtol=1e-13` with `abstol=1e-10` and `vntol=1e-5` took 34% fewer time points (757 s for the whole run), but the record read 77.31 dB against 78.40 dB on the same circuit. That difference alone showed nothing either way; chgtol = 1e-13 was adopted later, with bypass, after the comparison against reltol = 1e-4 above; abstol and vntol changed the time points by under 1% and were left at their defaults.
+- `reltol=2e-3` took 21% fewer points; with bypass, chgtol = 1e-13 and a 12.2 ns step cap it took 44% fewer, but X1 then erred by 3.5 mV rms a half cycle against the reference (table above), so it was not adopted.
+- `set xtrtol=14` in place of 7 gave the same time points to the last one, and `.options newtrunc` changed nothing either.
