@@ -1,89 +1,103 @@
 Run times
 =========
 
-We record the CPU time of one run of each bench and the wall time of the whole CI run. The
-per-run figures are user CPU seconds of single-thread ngspice runs (``/usr/bin/time`` around
-``signoff sim``, or the mean over a ``signoff sim -j 3`` batch) on the 8-core machine with
-other simulations running beside them. CPU time on this machine grows with the load of the
-other cores: the same dac_select run took 133 s earlier in the work and 437 s beside four
-other runs. They are measured figures, not limits.
+We record the time of one run of each bench and the wall time of the whole CI run. The
+table gives, for the CI run of commit fd42d5d, the wall time of each run from the creation of
+its deck to the last file it wrote, which bounds its CPU time from above (single-thread
+ngspice, 8 cores, 8 to 10 processes running). Where a bench was also timed alone or in a
+small batch, the user CPU seconds of ``/usr/bin/time`` around ``signoff sim`` are in the
+notes. CPU time on this machine grows with the load of the other cores: the same dac_select
+run took 133 s earlier in the work and 437 s beside four other runs. They are measured
+figures, not limits.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU a run
+     - Wall a run in CI
      - Runs in CI
-     - CPU in CI (min)
+     - Sum in CI (min)
      - Notes
    * - modulator
-     - 1376 to 1601 s
+     - 998 to 1018 s
      - 3
-     - about 75
-     - 352 cycles, 3.9 to 4.5 s a cycle (tt 1454 s, slow 1601 s, fast 1376 s); before the
-       node shunt the runs did not finish in 60 minutes
-   * - psr
-     - about 9 s
-     - 48
-     - about 7
-     - plain operating point from a stored starting point, one ``.ac`` for both gains
-       (before: 80 s to over 30 minutes a run in a transient power-up)
-   * - psr_codes
-     - about 9 s
-     - 48
-     - about 7
-     - as psr, one operating point a code (96 runs of psr and psr_codes: 14 CPU-minutes)
-   * - dac_select
-     - 133 to 437 s
-     - 3
-     - 7 to 22
-     - every SEL and SWAP pair, two cycles each
-   * - dac_dynamic
-     - 94 to 250 s
-     - 3
-     - 5 to 13
-     - 23 periods of the real outer-DAC path on the drawn core
+     - 50.4
+     - 352 cycles, 2.8 to 2.9 s a cycle of wall time in CI; with ``/usr/bin/time``, three
+       runs side by side with up to three other simulations took 769 to 774 s of CPU, 2.2 s a
+       cycle (device bypass and a 0.1 fC charge tolerance; before them 1376 to 1601 s, 3.9
+       to 4.5 s a cycle)
    * - comparator
-     - about 53 s
+     - 40 to 65 s
      - 33
-     - about 29
+     - 29.2
      - successive approximation on all seven comparators (first cut: 253 s)
    * - ota1_loop
-     - 70 to 100 s
+     - 66 to 138 s
      - 6
-     - about 9
+     - 10.4
      - three output levels, four loop operating points each
+   * - psr_codes
+     - 5 to 42 s
+     - 48
+     - 9.3
+     - one operating point and one ``.ac`` a code from a stored starting point
+   * - psr
+     - 4 to 41 s
+     - 48
+     - 7.7
+     - as psr_codes, one code (before the stored starting point: 80 s to over 30 minutes a
+       run in a transient power-up)
    * - ota2_loop
-     - 90 to 105 s
+     - 58 to 83 s
      - 6
-     - about 10
+     - 7.2
      - as ota1_loop
+   * - dac_dynamic
+     - 91 to 105 s
+     - 3
+     - 5.0
+     - 23 periods of the real outer-DAC path on the drawn core
    * - startup
-     - 60 to 75 s
+     - 36 to 63 s
      - 6
-     - about 7
+     - 4.6
      - both integrators, quantizer and bias block, fast and slow ramps
+   * - dac_select
+     - 74 to 80 s
+     - 3
+     - 3.8
+     - every SEL and SWAP pair, two cycles each; 76 and 78 s of CPU at tt and slow beside
+       four other runs, with KLU, the node shunt, bypass and a 1 ns step cap (before: 133 to
+       437 s)
    * - dac_units
-     - 6 s
+     - 4 to 10 s
      - 30, and 30 in the fault
-     - 6
+     - 2.7
      - 30 mismatch samples at tt on the drawn core
    * - ref_ripple, bias_loops, rc_trim
-     - 1 to 2 s
+     - 1 to 3 s
      - 18
-     - under 1
+     - 0.5
      -
    * - dac_core.toml
-     - 95 s wall
+     - 97 s wall in all
      - 1
-     - about 3
+     - about 2
      - DRC, LVS, extraction with wire resistance, unit currents at three corners, two faults
 
-These add up to about 170 to 190 CPU-minutes. The three whole-modulator runs, about 25
-minutes each, set the shortest possible CI wall time.
+The runs of coutrim.toml add up to 131 minutes of wall time, an upper bound on their CPU. The
+three whole-modulator runs, about 17 minutes each in CI, still set the shortest possible CI
+wall time, and ota1_loop and dac_dynamic are the other benches over a minute a run.
 
 CI wall time
 ------------
+
+The CI run of commit fd42d5d (``.ci/run`` on a clean clone with an empty HOME and a read-only
+copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026) passed (SIGNOFF OPEN for
+coutrim, SIGNOFF PASS for dac_core) in 1169 s (19.5 minutes) of wall time, with the two
+2048-cycle whole-modulator runs of ``make long-record`` on two of the eight cores throughout.
+The whole-modulator runs ended about 17 minutes in; the fault run and dac_core.toml took
+the rest. The commits after it change documents only.
 
 The CI run of commit c9721d1 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) took 2072 s (34.5 minutes) of wall time and 174 CPU-minutes, with
@@ -102,7 +116,7 @@ pending rows only.
 The CI run of commit b96ea14 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) failed after 4012 s: the three whole-modulator runs had not
 finished after 60 minutes each, and four psr samples at fast, -20 C gave no figure within 30
-minutes. Both causes are mended in this commit (see the notes on the modulator's run time and
+minutes. Both causes were mended in c9721d1 (see the notes on the modulator's run time and
 on the supply-rejection operating point).
 
 What the next part adds
@@ -110,7 +124,8 @@ What the next part adds
 
 The model (sndr_cal at four seeds and three corners, cal_loss_2pct, and the reruns of the
 comparator fault) must stay within 3 CPU-minutes a run, about 75 CPU-minutes in all. The
-agreement rows add 18 whole-modulator runs of about 160 cycles, about 200 CPU-minutes at
-today's 4 s a cycle, and the flow a few minutes. That is about 460 CPU-minutes against about
-360 that fit into 45 minutes on 8 cores, so the whole-modulator transient has to get cheaper
-first, or the agreement runs shorter.
+agreement rows add 18 whole-modulator runs of about 160 cycles, about 110 to 140
+CPU-minutes at today's 2.2 to 2.9 s a cycle, and the flow a few minutes. With today's 131
+minutes that is about 320 to 350 CPU-minutes against about 360 that fit into 45 minutes on 8
+cores, so the budget holds only if the runs pack well; a shorter warm-up of the agreement
+runs or a cheaper whole-modulator transient is the first place to look.

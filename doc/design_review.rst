@@ -167,8 +167,10 @@ Review of the first circuit
      - The dynamic DAC bench found the cause in three parts: VREFP - VREFN follows the
        switching activity, a unit's fall lags its rise by about 77 ps, and a park or return
        injects charge. The reference drivers were redesigned (activity 1291 to 2122 ppm down
-       to 566 to 591 ppm), the rest is open. The whole modulator now reads 78.99 dB at tt,
-       81.24 dB at slow and 80.57 dB at fast on the drawn core (CI run of 946e747).
+       to 566 to 591 ppm), and the unit ends of the drawn core were spaced to take charge
+       out of a park (3424 to 3075 ppm at slow); the rest is open. The whole modulator now
+       reads 79.73 dB at tt, 79.62 dB at slow and 79.66 dB at fast on the drawn core (CI run
+       of fd42d5d).
      - Bench dac_dynamic (rows dac_transition, dac_reference_activity, dac_swap_charge, each
        pending with its attempts).
    * - F3
@@ -220,10 +222,12 @@ Review of the first circuit
      - trtol back at 7 for the XSPICE devices and no step cap. The run had since become
        several times slower: once a unit was under calibration, the floating inner nodes of
        the select logic's transistor stacks took Newton about 27 iterations a time point. A
-       1 TOhm shunt on every node brings that to about 5; a run takes 3.9 to 4.5 s a cycle of
-       CPU on a shared machine. Device bypass was dropped, because with it the operating
-       point converged falsely. The comparator bench went from 253 s to about 53 s a run and
-       psr_codes from minutes to seconds.
+       1 TOhm shunt on every node brings that to about 5 (3.9 to 4.5 s a cycle of CPU on a
+       shared machine). Device bypass with a 0.1 fC charge tolerance then took 40% off the
+       transient, with the first integrator's output within 0.4 mV of a run at reltol = 1e-4;
+       the deck checks that its operating point is live, since bypass once let it converge
+       falsely. A run takes about 2.2 s a cycle, against 1.5 s. The comparator bench went from
+       253 s to about 53 s a run and psr_codes from minutes to seconds.
      - ``doc/cpu_time.rst``; ``signoff/pending`` (row modulator_speed).
    * - F9
      - A resonator for the NTF zeros costs the DC channel its infinite gain.

@@ -15,34 +15,34 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below are from the CI run of commit 946e747 (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, 16:10 to 16:45 UTC on 20 December 2026, SIGNOFF OPEN for coutrim and SIGNOFF PASS for dac_core); the CI run of c9721d1, with the same circuits and benches, gave the same 31 figures. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
+The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026, SIGNOFF OPEN for coutrim and SIGNOFF PASS for dac_core). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 78.99 dB | 81.24 dB | 80.57 dB |
+| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 79.73 dB | 79.62 dB | 79.66 dB |
 | power | modulator.power_mw | 4 at tt | 2.02 mW | 1.61 mW | 2.65 mW |
 | swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | 0 | 0 |
-| pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg | 65.7, 71.5 | 73.0, 74.1 | 57.7, 68.4 |
-| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg | 55 deg | 75.0, 84.5 | 80.8, 87.7 | 68.3, 81.6 |
+| pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg | 65.8, 71.4 | 73.0, 74.0 | 57.8, 68.3 |
+| pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg | 55 deg | 75.1, 84.5 | 80.8, 87.7 | 68.4, 81.6 |
 | pm_bias | bias_loops.pm_min_deg | 55 deg | 62.3 | 63.9 | 61.0 |
 | startup | startup.settle_us | 20 us | 12.35 | 16.05 | 9.25 |
 | startup_final | startup.final_dev_pct | 2% | 0.67 | 0.49 | 1.02 |
-| dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.054 to 0.132 | | |
+| dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.051 to 0.133 | | |
 | psr | psr.psr_db, worst of 8 samples | 50 dB | 65.8 | 62.6 | 68.1 |
-| psr_six_high | psr_codes.psr_6h_db, worst of 8 samples | 50 dB | 56.1 | 52.7 | 58.6 |
+| psr_six_high | psr_codes.psr_6h_db, worst of 8 samples | 50 dB | 56.2 | 52.7 | 58.6 |
 | psr_one_high | psr_codes.psr_1h_db, worst of 8 samples | 50 dB | 56.0 | 52.5 | 58.5 |
 | reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.7 | -59.8 |
 | trim_residual | rc_trim.residual_pct, code held from 27 C | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
-| dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1544 | 2557 (missed) | 712 |
-| dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 569 (missed) | 566 (missed) | 591 (missed) |
-| dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2483 | 3424 (missed) | 2037 |
+| dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1578 | 2498 (missed) | 815 |
+| dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 540 (missed) | 539 (missed) | 558 (missed) |
+| dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2149 | 3075 (missed) | 1667 |
 | select_decode | dac_select.errors | 0 | 0 | 0 | 0 |
 | comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 6.62 to 9.38 | | |
-| comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.67, 144 | 0.82, 163 | 0.56, 177 |
+| comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.65, 132 | 0.82, 163 | 0.56, 177 |
 | sndr_cal, cal_loss_2pct, agree_dc, agree_sine | model | 68 dB, 2 dB, 0.3 LSB | pending | | |
 | logic_bench, logic_reset, flow rows | logic | | pending | | |
 
-On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.58 dB at worst).
+On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.57 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 
 The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0058% at the worst corner against 0.1% (row unit_systematic). The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 

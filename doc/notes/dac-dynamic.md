@@ -51,7 +51,7 @@ Runs of `signoff sim signoff/coutrim.toml dac_dynamic --corner CORNER -j 1 --out
 | toggle_x1_spread_mv | 31.1 | 30.3 | 31.4 | |
 | CPU time of the run | 109 s | 115 s | 94 s | |
 
-A second run at tt took 113 s, so the times move by a few percent with the load of the machine. The former sequence (64 settle cycles and about 250 windows) took 893 to 1030 s a run.
+A second run at tt took 113 s, so the times move by a few percent with the load of the machine. The CI run of fd42d5d, on the drawn core with the unit ends at twice the metal pitch (below), read transition_ppm 1578, 2498 and 815, ref_activity_ppm 540, 539 and 558 and swap_ppm (park) 2149, 3075 and 1667 at tt, slow and fast. The former sequence (64 settle cycles and about 250 windows) took 893 to 1030 s a run.
 
 ## Drawn core against schematic
 

@@ -10,7 +10,7 @@ With a plain inductor from each summing node to the opposite output, the bench h
 
 1. **Differential-only DC paths.** Each integrator's DC path is now a 1 kH inductor on the differential mode alone: a behavioural source forms half the difference between the output's differential voltage (inverted) and the summing nodes' differential voltage, a 1 kH inductor to ground carries the current that this voltage drives, and two current-controlled sources inject that current into one summing node and draw it from the other. For the differential mode this is the same network as the two inductors; the common mode of the summing nodes is left to Rin and the DAC resistors, as in the modulator, so the starved state no longer exists.
 2. **Starting point.** Newton still failed on 2 of 8 mismatch samples at fast, 105 C, and ngspice's own transient fallback then stopped with an integrator at a rail (the inductor currents settle in about 20 ms, which that fallback does not wait for). Nodesets of the integrator nodes alone, of the references alone, or of the bias block alone each mended one sample and broke the other. The benches now start Newton from the loop filter's operating point at tt, 27 C without mismatch (benches/psr_nodeset.inc, 346 nodes, written by benches/psr_nodeset.py through `make psr-nodeset`), and the comparators' output latches, which hold any state with the clock low and sat at their metastable point at tt, start in the state that a zero input gives.
-3. **Checks kept.** The deck reads the .ac run's own operating point (`keepopinfo`) and requires every summing and output node within 50 mV of VCM; otherwise it ends with an error, so no figure comes from a wrong state.
+3. **Checks kept.** The deck reads the .ac run's own operating point (`keepopinfo`) and requires every summing and output node within 50 mV of VCM; otherwise it ends with an error, so no figure comes from a wrong state. The analysis, this check and the two gains are one control script, benches/psr_measure.inc, which psr.sp includes once and psr_codes.sp once a code.
 
 ## Result
 
