@@ -255,8 +255,8 @@ for {set k 0} {$k < 16} {incr k} {
 # array, run out on metal2 and come down a vertical channel on metal3 beside their own column.
 set gap 1.4
 # Tracks and channels of the unit ends at twice the metal pitch: at 0.7 and 0.8 um the P and N
-# ends of a unit coupled 7.6 fF to each other and 2 to 4 fF to the next unit's ends, and that
-# charge, moved by the dump switches, is most of a park's error.
+# ends of a unit coupled 7.6 fF to each other and 2 to 4 fF to the next unit's ends, and the
+# capacitance of the ends carries part of the charge that a park moves.
 set track_pitch 1.4
 set channel_pitch 1.6
 set channel_base [expr {$y_top + 3.0}]

@@ -7,7 +7,7 @@
 - The sixteen Ru1 resistors (P and N side of eight units) are 32 res_high_po strips of w = 0.69 um in one row at the generator's 1.17 um pitch, with a dummy strip at each end. Both dummies have their heads tied to the substrate taps beside them, which carry VSSA.
 - Each Ru1 is two segments of l = 164.49 um in series. Resistor k (2u for the P side of unit u, 2u + 1 for the N side) takes column k and column 31 - k, so every resistor, and every unit, has its centroid at the middle of the row. A linear gradient in either direction cancels; a gradient that is curved across the row does not, and unit 0 (the outer columns) against unit 7 (the middle) would show it first.
 - The two heads and 0.247 um of body that a second segment adds are 933 Ohm, so each segment is 2.01 um shorter than half of the old 331 um device. The schematic carries the same two segments, so LVS compares like with like and the simulated unit current is that of the first cut.
-- The reference switches of each unit form one row left of the array, the steering and dump switches one row right of it, unit 0 at the top. The reference end of each segment pair and its steering end rise to one of sixteen tracks above the array, run out on metal2 and come down a metal3 channel beside their own column. Tracks are 1.4 um apart and channels 1.6 um, twice the metal pitch: at 0.7 and 0.8 um the P and N ends of unit 1 coupled 7.55 fF to each other and 2.3 to 4.2 fF to the next units' ends, and the lower units' ends, with the longest channels, carried up to 45 fF. With the wider pitch unit 1's ends couple 6.52 fF to each other and 1.5 to 2.6 fF to their neighbours, and unit 6's ends carry 34 fF instead of 41 fF. Most of what is left between the P and N ends of a unit is in the dump switches, whose two strips sit 0.44 um apart over the device's full width, and in the adjacent resistor columns (see the dynamic DAC note for what this charge does to a park). The bottom heads are joined on sixteen tracks below the array.
+- The reference switches of each unit form one row left of the array, the steering and dump switches one row right of it, unit 0 at the top. The reference end of each segment pair and its steering end rise to one of sixteen tracks above the array, run out on metal2 and come down a metal3 channel beside their own column. Tracks are 1.4 um apart and channels 1.6 um, twice the metal pitch: at 0.7 and 0.8 um the P and N ends of unit 1 coupled 7.55 fF to each other and 2.3 to 4.2 fF to the next units' ends, and the lower units' ends, with the longest channels, carried up to 45 fF. With the wider pitch unit 1's ends couple 6.52 fF to each other and 1.5 to 2.6 fF to their neighbours, and unit 6's ends carry 34 fF instead of 41 fF. What is left between the P and N ends of a unit runs where they are still side by side: the dump switches, whose two strips sit 0.44 um apart, the switch rows' bars and the adjacent resistor columns. The dynamic DAC note gives what these capacitances do to a park. The bottom heads are joined on sixteen tracks below the array.
 - VREFN, OUTP and OUTN run as metal3 spines along the outer edge of their column; VREFP has a spine on each side, joined over the array. Gate inputs D, DB, PK and PKB leave on metal2 at the outer edges, where the latch pairs are meant to sit.
 
 ## Sign-off

@@ -79,7 +79,7 @@ Three more runs of the slow deck that signoff wrote for the tree of 3417da8 (`si
 | AP0 and AN0 given as much capacitance as AP1 and AN1 | 3421 | 2017 |
 | every capacitance on OUTP and OUTN inside the core removed | 2945 | 2176 |
 
-The wiring of the swapped units' resistor ends carries about half of the park's charge, and the difference between the spare's and unit 1's ends none of it. Of unit 1's 21 to 23 fF, 7.55 fF was between its own P and N ends and 2.3 to 4.2 fF to the next units' ends. While the unit steers, its ends sit a switch drop (about 3 mV at slow) on either side of the summing nodes; parked, the dump joins them; so each park and return moves that charge. The third attempt at the row drew the tracks and channels of the unit ends at twice the metal pitch (layout note). The same slow bench on the new layout read park 3075 ppm, return 1927 ppm, transition 2498 ppm and reference activity 539 ppm (before: 3424, 1965, 2557 and 566). The row still misses at slow. What is left between the P and N ends is mostly inside the dump switches and the adjacent resistor columns, and the rest of the excess over the schematic comes with the summing-node wiring and the PK and PKB couplings above.
+The wiring of the swapped units' resistor ends carries about half of the park's charge, and the difference between the spare's and unit 1's ends none of it. Of unit 1's 21 to 23 fF, 7.55 fF was between its own P and N ends and 2.3 to 4.2 fF to the next units' ends. The third attempt at the row drew the tracks and channels of the unit ends at twice the metal pitch (layout note). The same slow bench on the new layout read park 3075 ppm, return 1927 ppm, transition 2498 ppm and reference activity 539 ppm (before: 3424, 1965, 2557 and 566). The row still misses at slow. Two more runs of the new layout's slow deck split what is left: without the P to N coupling inside units 0 and 1 the park read 2997 ppm, and without their ends' capacitance to VSSA, VREFP, OUTP and OUTN 3039 ppm. No single capacitance carries the charge; it is spread over the ends' couplings to each other, to the neighbouring units and to PK and PKB, so a further step would be a layout that shortens the ends altogether, with the steering switches at the array's edge, rather than more spacing.
 
 ## Short against long sequence
 
