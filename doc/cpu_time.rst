@@ -97,7 +97,13 @@ copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026) passed (SIGNO
 coutrim, SIGNOFF PASS for dac_core) in 1169 s (19.5 minutes) of wall time, with the two
 2048-cycle whole-modulator runs of ``make long-record`` on two of the eight cores throughout.
 The whole-modulator runs ended about 17 minutes in; the fault run and dac_core.toml took
-the rest. The commits after it change documents only.
+the rest.
+
+The CI run of commit e0c2432, which differs from fd42d5d in the limit of the whole-modulator
+deck's start check (0.1 A in place of 10 mA) and in documents, passed in the same way in
+1152 s (19.2 minutes) of wall time, 19:53 to 20:13 UTC, again beside the two long-record runs,
+and gave the same figures. ``/usr/bin/time`` around ``.ci/run`` counted 6440 s of user and
+98 s of system CPU time (109 CPU-minutes). The commits after it change documents only.
 
 The CI run of commit c9721d1 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) took 2072 s (34.5 minutes) of wall time and 174 CPU-minutes, with

@@ -15,7 +15,7 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026, SIGNOFF OPEN for coutrim and SIGNOFF PASS for dac_core). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
+The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026, SIGNOFF OPEN for coutrim and SIGNOFF PASS for dac_core); the CI run of e0c2432, which changed only the limit of the whole-modulator deck's start check, gave the same figures. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
