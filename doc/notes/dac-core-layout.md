@@ -12,7 +12,7 @@
 
 ## Sign-off
 
-`signoff run signoff/dac_core.toml` checks DRC (KLayout deck and Magic), LVS (Magic and netgen), and simulates the eight unit currents of the extracted core, with wire resistance, at tt, slow and fast without mismatch (row unit_systematic, 0.1%). It read 0.0058% at fast in a `signoff run signoff/dac_core.toml` of the tree that added the column floorplan, set by the different lengths of the unit ends' routes. The first floorplan, with both switch rows above the array, gave 0.043% and 82,350 um².
+`signoff run signoff/dac_core.toml` checks DRC (KLayout deck and Magic), LVS (Magic and netgen), and simulates the eight unit currents of the extracted core, with wire resistance, at tt, slow and fast without mismatch (row unit_systematic, 0.1%). It read 0.0058% at fast in a `signoff run signoff/dac_core.toml` of the tree that added the column floorplan, set by the different lengths of the unit ends' routes, and 0.0078% at fast in the CI run of e0c2432, with the tracks and channels at twice the metal pitch. The first floorplan, with both switch rows above the array, gave 0.043% and 82,350 um².
 
 The modulator's configuration (`signoff/coutrim.toml`) gives dac_core its layout key, so every bench that holds the outer DAC simulates the extracted core, with wire capacitance (`parasitics = "c"`). The wire resistance is judged in the core's own configuration, where it moves the unit currents by 0.006%; in the modulator's benches it would triple the extracted netlist (about 1,800 resistors and 2,400 capacitors against 770 capacitors) for the same figures: psr at slow over 8 samples and both temperatures read 62.58 to 70.32 dB with capacitance alone and 62.60 to 70.35 dB with both. dac_spread over its 30 samples reads 0.054 to 0.132% on the extracted core, against 0.044 to 0.148% on the schematic.
 
