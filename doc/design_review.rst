@@ -159,8 +159,10 @@ Review of the first circuit
        R2 to 34.79 kOhm and Rz to 35.99 kOhm. The model's long record reads 77.68 dB at
        nominal RC and 76.65 dB at RC plus 4.6%.
      - ``tests/test_long_record.py``; ``make long-record`` for the transistors: 2048 cycles
-       on the drawn core give 72.48 dB at tt and 75.21 dB at slow against 76.81 dB for the
-       ideal loop on the same record.
+       on the drawn core give 72.48 dB at tt and 75.21 dB at slow with the default
+       tolerances, and 73.11 and 72.38 dB with the present deck's bypass and charge
+       tolerance, against 76.81 dB for the ideal loop on the same record, whose own figure
+       scatters by 1.3 to 1.8 dB (standard deviation) under perturbations of a few ppm.
    * - F2
      - The slow corner lost about 7 dB that no linear loop error explains.
      - serious

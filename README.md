@@ -48,7 +48,7 @@ The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS i
 
 ![Outer DAC core](doc/dac_core_layout.png)
 
-The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of this tree on the drawn core from 15:17 to 18:05 UTC on 20 December 2026, about 150 CPU-minutes a corner) give 72.48 dB at tt and 75.21 dB at slow, against 76.81 dB for the model's ideal loop on the same record; at tt OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output.
+The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of the tree of 3417da8 on the drawn core with the default tolerances, 15:17 to 18:05 UTC on 20 December 2026, about 150 CPU-minutes a corner) give 72.48 dB at tt and 75.21 dB at slow, against 76.81 dB for the model's ideal loop on the same record; at tt OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output. The same tree with the present deck's bypass and charge tolerance (19:13 to 20:36 UTC, about 80 minutes a corner) gives 73.11 dB at tt and 72.38 dB at slow. The ideal loop's own 2048-cycle figure moves between 74.0 and 82.0 dB (standard deviation 1.3 to 1.8 dB) when its amplitude or offset is moved by a few ppm, so the pairs agree within that scatter at tt and differ by about 1.6 standard deviations at slow; one pair of runs shows no loss of accuracy and cannot exclude one of about 1 dB. `make long-record` has not been run on the layout with the wider channels.
 
 Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 

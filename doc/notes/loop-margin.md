@@ -50,7 +50,14 @@ OTA1 now drives 34.79 kOhm per side into the second summing node instead of 48.1
 
 `make long-record` runs the whole transistor modulator (the deck of the long-record bench, which includes the same top level and the same stimulus as the modulator bench) for 2048 cycles after 96 cycles of warm-up at tt and slow, and prints the long-record SNDR with the model's figure for the same record beside it, together with the extremes of both OTA outputs and the peak drop across R2. It is a configuration of its own outside the sign-off folder, so CI never runs it. The tone is bin 7 of 2048 (70 kHz), which keeps H2 to H4 in the band.
 
-The record has not been run at 2048 cycles. At today's speed a corner takes about 4.9 s of CPU a cycle, so about three hours. The target and its post script were tried on a record of 512 cycles at tt with the tone at bin 3 (120 kHz), by `make long-record LONG_CYCLES=512 LONG_TONE_BIN=3 LONG_CORNERS=tt`, on the tree as it stood, which held a reference-driver and dac_core redesign in progress. It took 3010 s of CPU.
+The record has been run twice at 2048 cycles at tt and slow, both times on the tree of 3417da8 (drawn core, unit ends at the metal pitch):
+
+| Deck | tt | slow | Model, same record |
+|---|---|---|---|
+| default tolerances (15:17 to 18:05 UTC, 20 December 2026) | 72.48 dB | 75.21 dB | 76.81 dB |
+| bypass and a 0.1 fC charge tolerance, as the deck has them now (19:13 to 20:36 UTC) | 73.11 dB | 72.38 dB | 76.81 dB |
+
+The model's own 2048-cycle figure moves between 74.0 and 82.0 dB (standard deviation 1.3 to 1.8 dB over 30 runs each) when the tone's amplitude is moved by up to 29 ppm or a DC offset of up to 0.003 of a unit is added, so one run of each deck is one draw from a spread of that size. Before that, the target and its post script were tried on a record of 512 cycles at tt with the tone at bin 3 (120 kHz), by `make long-record LONG_CYCLES=512 LONG_TONE_BIN=3 LONG_CORNERS=tt`, on the tree as it stood, which held a reference-driver and dac_core redesign in progress. It took 3010 s of CPU.
 
 | Figure (tt, 512 cycles, -3 dBFS) | Transistors | Model |
 |---|---|---|

@@ -63,6 +63,8 @@ Runs of `signoff sim signoff/coutrim.toml modulator --corner C` with these optio
 
 Against the runs with the default tolerances (78.99, 81.24 and 80.57 dB in the CI run of 946e747) the short-record figures are lower at slow and fast by 6.0 and 3.8 dB. That is within the figure's own scatter: the ideal loop of model/coutrim, run 40 times with the tone's amplitude moved by 0 to 39 ppm, reads sndr_short between 81.84 and 86.79 dB (standard deviation 1.5 dB), and 40 times with DC offsets of 0 to 0.004 of a unit, between 77.64 and 86.14 dB (2.1 dB), because the trajectories part and the 256-cycle record holds only eight periods of the tone. Power and the swap path agree.
 
+The 2048-cycle record (`make long-record` on the tree of 3417da8 with these options) read 73.11 dB at tt and 72.38 dB at slow, against 72.48 and 75.21 dB with the default tolerances. The ideal loop's 2048-cycle figure itself scatters with a standard deviation of 1.3 to 1.8 dB under perturbations of a few ppm (loop-margin note), so tt agrees and slow differs by about 1.6 standard deviations; one pair of runs shows no loss of accuracy, and it cannot exclude one of about 1 dB.
+
 The target of 1.5 s a cycle is still not reached: about 2.2 s a cycle under load.
 
 ## Result (before bypass)
