@@ -105,6 +105,12 @@ deck's start check (0.1 A in place of 10 mA) and in documents, passed in the sam
 and gave the same figures. ``/usr/bin/time`` around ``.ci/run`` counted 6440 s of user and
 98 s of system CPU time (109 CPU-minutes). The commits after it change documents only.
 
+The CI run of commit a313ed6, the last of those document changes, passed in the same way
+with the same figures in 927 s (15.5 minutes) of wall time, 20:40 to 20:56 UTC, with nothing
+else running on the machine; ``/usr/bin/time`` counted 6520 s of user and 99 s of system CPU
+time (110 CPU-minutes). Its three whole-modulator runs took 784 to 800 s of wall time each,
+2.2 to 2.3 s a cycle, and set the CI wall time. The commit after it adds this paragraph only.
+
 The CI run of commit c9721d1 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) took 2072 s (34.5 minutes) of wall time and 174 CPU-minutes, with
 the two 2048-cycle whole-modulator runs of ``make long-record`` on two of the eight cores
