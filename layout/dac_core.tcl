@@ -294,7 +294,7 @@ proc unit_end {side column k bar_x bar_y} {
 
 # REFERENCE COLUMN
 # left to right in each row: MRPP, MRPN, MRNN, MRNP
-set ref_right [expr {-($ring_x + 2.0 + $channel_pitch * 16 + 1.5)}]
+set ref_right [expr {-([channel_x 1 16] + 1.5)}]          ;# 1.5 um beyond the last channel
 set x_np [expr {$ref_right - 1.315}]
 set x_nn [expr {$x_np - 1.315 - $gap - 1.74}]
 set x_pn [expr {$x_nn - 1.74 - $gap - 1.74}]
@@ -357,7 +357,7 @@ pin VREFN metal3 $spine_vrefn [expr {$ref_bottom + $bar_vrefn}]
 
 # STEERING COLUMN
 # left to right in each row: MPSP, MNDMP, MPDMP, MPSN
-set st_left [expr {$ring_x + 2.0 + $channel_pitch * 16 + 1.5}]
+set st_left [expr {[channel_x 1 16] + 1.5}]
 set x_sp [expr {$st_left + 2.115}]
 set x_dn [expr {$x_sp + 2.115 + $gap + 1.0}]
 set x_dp [expr {$x_dn + 1.0 + $gap + 1.155}]
