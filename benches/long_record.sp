@@ -16,11 +16,12 @@
 .model cal_cosim d_cosim simulation = "$ROOT/build/rtl/coutrim_cal_cosim.so"
 
 .control
-save code0 code1 code2 code3 code4 code5 code6
+save i(vdda) code0 code1 code2 code3 code4 code5 code6
 + xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.s2p xdut.s2n
 let tstep = period / 16
 let tstop = (warmup + cycles + 0.75) * period
 tran $&tstep $&tstop
+.include benches/modulator_start.inc
 linearize code0 code1 code2 code3 code4 code5 code6
 + xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.s2p xdut.s2n
 set wr_singlescale

@@ -16,13 +16,7 @@ save i(vdda) v(vdda) code0 code1 code2 code3 code4 code5 code6 sel0 sel1 sel2 sw
 + xdut.xodac.pk4 xdut.xodac.pk5 xdut.xodac.pk6 xdut.xodac.pk7
 * a sixteenth of a period for the sampled record
 tran 3.0517578125n 17.224u
-* At the start a live circuit draws 4.9 to 9.6 mA from VDDA (slow to fast); the dead state that a
-* false operating point gave drew 0.4 A.
-let start_current = abs(i(vdda)[0])
-if start_current > 0.1
-  echo "modulator: the operating point is not the live state, $&start_current A from VDDA"
-  quit 1
-end
+.include benches/modulator_start.inc
 meas tran supply_current avg i(vdda) from=4.7119u to=17.2119u
 meas tran supply_voltage avg v(vdda) from=4.7119u to=17.2119u
 let power = -1e3 * supply_current * supply_voltage

@@ -63,7 +63,8 @@ XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 * is as close as with the defaults (0.14 mV rms against 0.12 mV, over 37 half cycles); a charge
 * tolerance of 0.3 fC, reltol = 2e-3 or a step cap above the print step lost that accuracy.
 * Bypass once let the operating point converge falsely (an inverter with 0 V in at mid-rail, the
-* references collapsed and 0.4 A from VDDA), so the deck checks the supply current at the start.
+* references collapsed and 0.4 A from VDDA), so both decks that include this file check the supply
+* current at the start (modulator_start.inc).
 .options klu rshunt=1e12 bypass=1 chgtol=1e-13
 
 * INITIAL STATE
