@@ -87,7 +87,10 @@ figures, not limits.
 
 The runs of coutrim.toml add up to 131 minutes of wall time, an upper bound on their CPU. The
 three whole-modulator runs, about 17 minutes each in CI, still set the shortest possible CI
-wall time, and ota1_loop and dac_dynamic are the other benches over a minute a run.
+wall time, and ota1_loop and dac_dynamic are the other benches over a minute a run. KLU was
+tried in ota1_loop (fast, -20 C) and failed it: KLU cannot hold the deck's ``.nodeset`` on nodes
+without a diagonal entry, and without the nodesets the loop's operating point was lost and the
+bench stopped with its loop gain never crossing 0 dB, so ota1_loop keeps the default solver.
 
 CI wall time
 ------------

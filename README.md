@@ -44,7 +44,7 @@ The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean cl
 
 On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.57 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 
-The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0078% at the worst corner (fast) against 0.1% (row unit_systematic). The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
+The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0078% at the worst corner (fast) against 0.1% (row unit_systematic) in the CI run of e0c2432, and a core area of 29,403 um². The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 
 ![Outer DAC core](doc/dac_core_layout.png)
 

@@ -51,7 +51,7 @@ At slow the same comparison gave 0.04 mV step error and 0.04 mV spread for the d
 
 The deck now uses bypass with chgtol = 1e-13 (0.1 fC; ngspice's default is 0.01 fC) and keeps the 3.05 ns step cap and the default reltol. Its error in X1 is a few tenths of a mV that do not accumulate (the trend is under 0.04 mV a half cycle). Referred to the input through the first integrator (X1 = (Vin - Vdac) / sRC with R = 30 kOhm, C1 = 2.657 pF), 0.4 mV at X1 is 64 uV at 320 kHz and 16 uV at the 80 kHz tone, 79 and 91 dB below the 0.566 V peak of the -3 dBFS tone, and only a part of it lies in the band. The short record's figure moves by several dB between two runs of the same circuit whose trajectories part (below), so a difference in sndr_short_db between two option sets shows nothing either way; the 2048-cycle record is the comparison that can.
 
-Setting bypass only after the operating point (`stop when`, then `option bypass=1` and `resume`) was tried so that the operating point would be solved without it: the run took as long as one without bypass, so the option did not reach the running analysis. Bypass is therefore on from the start, and both whole-modulator decks (the modulator bench and the long record, through benches/modulator_start.inc) fail at once if the transient starts with more than 0.1 A from VDDA (a live start draws 4.9 mA at slow, 7.4 mA at tt and 9.6 mA at fast, from the same decks stopped after 20 ns with the limit lowered so that each printed its current; the false state drew 0.4 A). The operating points at tt, slow and fast were live in the runs below.
+Setting bypass only after the operating point (`stop when`, then `option bypass=1` and `resume`) was tried so that the operating point would be solved without it: the run took as long as one without bypass, so the option did not reach the running analysis. Bypass is therefore on from the start, and both whole-modulator decks (the modulator bench and the long record, through benches/modulator_start.inc) fail at once if the transient starts with more than 0.1 A from VDDA (a live start draws 4.9 mA at slow, 7.4 mA at tt and 9.6 mA at fast, from the same decks stopped after 20 ns with the limit lowered so that each printed its current; the false state drew 0.4 A). The first version of the check had a 10 mA limit, written for a live start of about 1 mA that had not been measured; the 9.6 mA at fast left 4% of margin, so the limit was raised to 0.1 A, still a quarter of the dead state's current. The operating points at tt, slow and fast were live in the runs below.
 
 Runs of `signoff sim signoff/coutrim.toml modulator --corner C` with these options (layout as of 3417da8, three runs side by side and up to three other simulations on the machine):
 
