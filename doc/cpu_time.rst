@@ -112,7 +112,14 @@ The CI run of commit a313ed6, the last of those document changes, passed in the 
 with the same figures in 927 s (15.5 minutes) of wall time, 20:40 to 20:56 UTC, with nothing
 else running on the machine; ``/usr/bin/time`` counted 6520 s of user and 99 s of system CPU
 time (110 CPU-minutes). Its three whole-modulator runs took 784 to 800 s of wall time each,
-2.2 to 2.3 s a cycle, and set the CI wall time. The commit after it adds this paragraph only.
+2.2 to 2.3 s a cycle, and set the CI wall time.
+
+The CI run of commit df1376b, which moves the whole-modulator start check into one include
+shared with the long record and derives two layout coordinates from channel_x (GDS unchanged),
+passed in the same way with the same figures in 1037 s (17.3 minutes) of wall time, 21:01 to
+21:18 UTC, in a fresh clone with an empty HOME; ``/usr/bin/time`` counted 7288 s of user and
+111 s of system CPU time (123 CPU-minutes). The commits after it change documents and the
+wording of pending rows only.
 
 The CI run of commit c9721d1 (``.ci/run`` on a clean clone with an empty HOME and a read-only
 copy of shared/ beside it) took 2072 s (34.5 minutes) of wall time and 174 CPU-minutes, with
