@@ -1,0 +1,70 @@
+# Calibration arithmetic
+
+coutrim_cal estimates each outer unit's error against the spare, stores the seven errors and corrects every output word with them. The model twin is `coutrim.calibration`, which is bit-true with the RTL cycle by cycle, including the edge at which a new error reaches Y_CAL. Every constant typed into the RTL comes from `calibration.constants()` at the design gains, and a test compares the two.
+
+## Data path
+
+At each rising edge the logic takes the code of the cycle before, together with the SEL, SWAP and set-position registers of that cycle.
+
+- y = 2 count - 7 and s = (2 SWAP - 1)(2 d_SEL - 1) (0 while SEL is 0) each enter the same band-pass.
+- The filtered y is multiplied by the filtered s of two cycles earlier and summed over the 2^SET_BITS cycles of a set.
+- After the last code of a set, one serial shift-and-add multiplier scales the mean (17 cycles) and then weights the estimate into the store (17 cycles). The store is written 41 edges after the edge that takes the set's last code.
+- The first estimate of a unit is loaded and sets its valid bit. Later ones are averaged with a weight of 1/n up to n = 16 frames, from a 16-entry reciprocal table, and with 1/16 after that.
+- A set is discarded when the code sits at 0 or at 7 for 4 cycles in a row at any point of it. CAL_EN low sends SEL to 0, so the set in progress never completes and its sum is dropped. Valid bits and frame counts clear only at reset.
+- eps(n) sums +-error_j over the valid units that carry data (the parked unit and the spare give 0), and Y_CAL(n) = y(n) + (g * eps)(n). Because g_0 = 0, only eps of earlier cycles enter, and Y_CAL is registered on the edge that takes the code.
+
+The first edge after reset takes no code, because CODE before it belongs to no cycle.
+
+## Formats
+
+| Quantity | Format |
+|---|---|
+| Band-pass input and states | 10 fraction bits; y side 18 bits, s side 15 bits signed |
+| Band-pass coefficients | 1/64 (shift 6) |
+| Product and set sum | exact, 33 bits and 30 + SET_BITS bits |
+| Set mean | sum >> (SET_BITS - 4), saturated to 24 bits |
+| Estimate | (mean x SCALE + 2^18) >> 19, saturated to 16 bits |
+| Stored error | 16 bits signed, 17 fraction bits of a DAC unit (range +-0.25) |
+| Averaging step | ((estimate - error) x 2^16/n + 2^15) >> 16 |
+| eps | rounded to 12 fraction bits, 14 bits signed |
+| g taps | 10 fraction bits |
+| Y_CAL | 16 bits signed, 12 fraction bits, saturated |
+
+The register widths hold at least twice the L1 bound of every band-pass node for a full-scale y, so the sums cannot wrap. Every shift is a floor shift, so the floor bias of the band-pass leaves a small common offset on all seven errors, which acts like an error of the spare (a gain error).
+
+## Band-pass
+
+Each side is two state-variable sections with the poles of a second-order Butterworth band-pass from 600 kHz to 1.5 MHz, the second section fed from the first one's output of the cycle before:
+
+    lp = lp + (F bp >> 6);  hp = x - lp - (Q bp >> 6);  bp = bp + (F hp >> 6)
+
+| Section | F | Q | Centre |
+|---|---|---|---|
+| First | 13 | 40 | about 650 kHz |
+| Second | 25 | 38 | about 1.3 MHz |
+
+The lower edge sits at 600 kHz rather than 450 kHz because a tone at 300 kHz otherwise leaks into the estimate (see the calibration logic note).
+
+## Scale and g
+
+For a white s, the mean product per unit of Delta/2 is kappa = sum over i of (h * g)(i + 2) h(i), with h the band-pass response as built and g the response from the outer DAC to the code (`loop.loop_polynomials` with kd = 0 for the outer path, over 1 - H of the whole loop). At the design gains kappa = 0.1577, which gives SCALE = 2^(17 + 1 + 19) / (kappa 2^(20 + 4)) = 51939.
+
+g starts 0, 0.485, 0.867, -0.129, -0.251, -0.035, 0.054, 0.023 and sums to 1. It peaks at two cycles, which is where the filtered s is taken. Ten taps at 10 fraction bits (0, 497, 887, -132, -257, -36, 55, 24, -7, -8) differ from the full response by -59 dB at worst in the signal band.
+
+A known set of errors is recovered at the right sign and scale by the model (misses of 0.15% to 0.32% at worst over three tone phases, after four frames of 2^16 cycles, for errors of 1.5% to 3%), and exact errors in the correction take the in-band error of a mismatched loop at least 20 dB down towards the mismatch-free loop.
+
+## Spread of one estimate
+
+We ran the ideal loop with unit errors drawn at 1% (a new draw per seed), a -3 dBFS tone, SET_BITS = 20, and took the raw estimate of every set after the first.
+
+| Tone | Seeds | Estimates | Spread | Mean miss |
+|---|---|---|---|---|
+| 80 kHz | 1, 2, 3 | 71 each | 0.046%, 0.044%, 0.042% | +0.001% |
+| 300 kHz | 1, 2 | 43 each | 0.072%, 0.091% | -0.002% |
+| 80 kHz, SET_BITS = 16 | 1, 2 | 71 each | 0.170%, 0.168% | +0.019% |
+
+Spreads are in units of a DAC unit. The command is `python3 benches/calibration_spread.py FRAMES TONE_HZ SET_BITS SEED` (10 frames at 80 kHz, 6 at 300 kHz), which uses `coutrim.unit_loop`, the loop of `modulator.trace` compiled with numba and fed with each unit's current and the swap.
+
+## Cost of the model
+
+Over chunks of 2^20 cycles the compiled update took 16 to 29 ns a cycle and the correction 10 to 18 ns, and the input checks add about 1 ns, measured while the 8-core machine carried a load average of 3.5 to 5. This is above the 15 ns a cycle that the model's run time assumes. The four band-pass sections alone took about 9 ns at a load average of 1.4 and 16 ns at 3.5, because each sample costs about 50 integer operations in them.
