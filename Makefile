@@ -8,7 +8,7 @@ CONFIG := signoff/coutrim.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout layout-png modulator test check long-record crossed psr-nodeset clean
+.PHONY: all deps netlists rtl layout layout-png modulator test check long-record crossed psr-nodeset datasheet clean
 
 all: netlists rtl layout
 
@@ -99,6 +99,15 @@ crossed: deps all
 			--out build/crossed/sim > $$log 2>&1 || { failed=1; echo "$$bench $$name failed, see $$log"; }; \
 		grep -h "^$$bench \|^row " $$log; \
 	done; done; exit $$failed
+
+# Curves of the datasheet: a model run and a supply-rejection sweep at tt; the PNGs are committed and
+# made again by hand
+DATASHEET := build/datasheet
+
+datasheet: deps all
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(DATASHEET)/model
+	signoff sim benches/psr_sweep.toml psr_sweep --corner tt --samples 0 --out $(DATASHEET)/psr
+	$(PYTHON) doc/plots/plots.py $(DATASHEET)/model/spec/model/tt doc/plots $(DATASHEET)/psr/spec/psr_sweep/tt
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 .param period = 48.828125n
 .param tone = {tone_bin / (cycles * period)}
 .param amplitude = {0.5 * 0.8 * 10 ** (-3 / 20)}
+.param offset = 0
 .param edge = 150p
 .csparam cycles = {cycles}
 .csparam warmup = {warmup}

@@ -5,6 +5,7 @@
 .param period = 48.828125n
 .param tone = {1 / (256 * period)}
 .param amplitude = {0.5 * 0.8 * 10 ** (-3 / 20)}
+.param offset = 0
 .param edge = 150p
 
 .include benches/modulator_bench.inc

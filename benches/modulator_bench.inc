@@ -1,5 +1,5 @@
 * Whole-modulator testbench around coutrim: supplies, input, clock, RC trim, calibration logic.
-* The including deck sets period, edge, tone and amplitude and defines the cal_cosim model.
+* The including deck sets period, edge, tone, amplitude and offset and defines the cal_cosim model.
 
 * SUPPLIES AND REFERENCE
 VDDA vdda 0 {vdd}
@@ -9,9 +9,13 @@ RBG vbg vref 1k                               $ bandgap output impedance
 CVCM vcm 0 2p                                 $ input driver's sense input and wire
 
 * INPUT DRIVER
-* Differential sine about its own 0.9 V, starting at phase 0 at t = 0
-VINP inp_src 0 sin(0.9 {amplitude} {tone} 0 0 0)
-VINN inn_src 0 sin(0.9 {-amplitude} {tone} 0 0 0)
+* Differential sine about its own 0.9 V, starting at phase 0 at t = 0. A differential offset rises
+* from 0 to its value by the first rising edge, so that every run starts from the operating point
+* of a zero input.
+VINP inp_sine 0 sin(0.9 {amplitude} {tone} 0 0 0)
+VINN inn_sine 0 sin(0.9 {-amplitude} {tone} 0 0 0)
+VOFP inp_src inp_sine pwl(0 0 {period / 2} {0.5 * offset})
+VOFN inn_src inn_sine pwl(0 0 {period / 2} {-0.5 * offset})
 RINP inp_src vinp 50
 RINN inn_src vinn 50
 

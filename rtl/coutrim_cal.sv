@@ -24,7 +24,7 @@ module coutrim_cal #(
   localparam int MEAN_BITS   = 24;
   localparam int MULT_BITS   = 17;
   localparam int PROD_BITS   = MEAN_BITS + MULT_BITS;
-  localparam int SCALE       = 51939;
+  localparam int SCALE       = 50170;
   localparam int SCALE_SHIFT = 19;
   localparam int RECIP_SHIFT = 16;
   localparam int ERROR_BITS  = 16;           // stored errors, 17 fraction bits of a DAC unit
@@ -36,7 +36,7 @@ module coutrim_cal #(
   localparam int EPS_SHIFT = 5;
   localparam int FIR_BITS  = 28;
   localparam int FIR_SHIFT = 10;             // tap fraction bits
-  localparam int G1 = 497, G2 = 887, G3 = -132, G4 = -257, G5 = -36, G6 = 55, G7 = 24, G8 = -7, G9 = -8;
+  localparam int G1 = 319, G2 = 973, G3 = 173, G4 = -367, G5 = -237, G6 = 57, G7 = 128, G8 = 31, G9 = -43;
 
   localparam logic [SET_BITS-1:0] SET_LAST = '1;
 

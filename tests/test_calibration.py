@@ -226,13 +226,14 @@ def test_rtl_constants_equal_the_computed_ones():
 
 
 def test_constants_follow_the_loop():
-    # kappa from the design gains, and the scale that turns it into stored units
+    # kappa from the loop with the OTAs at tt, and the scale that turns it into stored units
     computed = calibration.constants()
-    assert computed["kappa"] == pytest.approx(0.158, abs=0.002)
-    assert sum(computed["g_taps"]) == pytest.approx(2 ** calibration.G_FRAC, abs=2)
+    assert computed["kappa"] == pytest.approx(0.163, abs=0.002)
     g = calibration.outer_response()
+    assert sum(computed["g_taps"]) == pytest.approx(2 ** calibration.G_FRAC * g[:calibration.G_TAPS].sum(), abs=5)
+    assert g[:calibration.G_TAPS].sum() == pytest.approx(1.0, abs=0.015)    # the taps left out
     assert g[0] == pytest.approx(0.0, abs=1e-12)
-    assert g.sum() == pytest.approx(1.0, abs=1e-4)
+    assert g.sum() == pytest.approx(1.0, abs=1e-2)
     assert g[2] == max(g)
 
 

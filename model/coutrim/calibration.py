@@ -4,7 +4,7 @@ import numba
 import numpy as np
 from scipy import signal
 
-from . import design, loop
+from . import circuit, design
 
 # FIXED-POINT FORMATS
 FILTER_FRAC = 10                              # band-pass input and states
@@ -35,14 +35,17 @@ MIN_SET_BITS = 6
 FINISH_LATENCY = 41
 
 
-def outer_response(gains=None, taps=64):
-    """Impulse response g from the outer DAC to the code, from loop.loop_polynomials."""
-    k1, k2, kd, tz = gains if gains is not None else loop.gains_from_components()
-    num, den = loop.loop_polynomials(k1, k2, kd, tz)
-    outer, _ = loop.loop_polynomials(k1, k2, 0.0, tz)
-    impulse = np.zeros(taps)
-    impulse[0] = 1.0
-    return signal.lfilter(-outer, den - num, impulse)
+def outer_response(blocks=None, taps=64):
+    """Impulse response g from the outer DAC to the code, of the loop with the OTAs at tt.
+
+    The ideal loop's g (0, 0.49, 0.87, -0.13, ...) differs from the loop with OTA1 and OTA2 of
+    their real bandwidth (0, 0.32, 0.97, 0.17, ...) by enough to leave about 5% of every error in
+    the estimates and in the correction, so the constants come from the latter.
+    """
+    if blocks is None:
+        blocks = circuit.Blocks(ota1_gain=design.OTA1_GAIN, ota1_gbw_hz=design.OTA1_GBW_HZ,
+                                ota2_gain=design.OTA2_GAIN, ota2_gbw_hz=design.OTA2_GBW_HZ)
+    return circuit.outer_response(blocks, taps)
 
 
 def band_sections(band_hz=BAND_HZ, clock_hz=design.CLOCK_HZ):
@@ -72,15 +75,15 @@ def band_response(coefficients, taps=256):
     return np.concatenate([[0.0], response[:-1]])
 
 
-def constants(gains=None):
-    """Every constant typed into coutrim_cal, from the loop at the given gains (design gains by default).
+def constants(blocks=None):
+    """Every constant typed into coutrim_cal, from the loop with the given blocks (the OTAs at tt by default).
 
     The band-pass coefficients round the Butterworth sections to 1/64. The estimate of a set is
     2 mean(yf(n) sf(n - DELAY)) / kappa, where kappa is the mean product per unit of Delta/2 for a
     white s through g and the band-pass, so SCALE turns the kept mean into ERROR_FRAC bits.
     """
     coefficients = [(int(round(f * 2 ** COEF_SHIFT)), int(round(q * 2 ** COEF_SHIFT))) for f, q in band_sections()]
-    g = outer_response(gains, 512)
+    g = outer_response(blocks, 512)
     h = band_response(coefficients, 512)
     hg = np.convolve(h, g)[:512]
     kappa = float(np.dot(hg[DELAY:], h[:-DELAY]))
@@ -125,7 +128,7 @@ POPCOUNT = np.array([bin(word).count("1") for word in range(128)], dtype=np.int6
 
 
 # INPUT CHECK
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _first_bad(counts, sels, swaps, cal_en):
     # One pass without early exit, which vectorises; the index is looked for only on failure
     bad = False
@@ -144,7 +147,7 @@ def _first_bad(counts, sels, swaps, cal_en):
 
 
 # SEQUENCER
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _sequence(cal_en, sel_out, swap_out, state, set_bits):
     lfsr, sel, count = state[0], state[1], state[2]
     full = (1 << set_bits) - 1
@@ -167,13 +170,13 @@ def _sequence(cal_en, sel_out, swap_out, state, set_bits):
 
 
 # ESTIMATOR AND ERROR STORE
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _clamp(value, bits):
     high = (1 << (bits - 1)) - 1
     return min(max(value, -high - 1), high)
 
 
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _finish(unit, acc, error, valid, frames, set_bits):
     mean = _clamp(acc >> (set_bits - MEAN_EXTRA), MEAN_BITS)
     estimate = _clamp((mean * SCALE + (1 << (SCALE_SHIFT - 1))) >> SCALE_SHIFT, ERROR_BITS)
@@ -190,7 +193,7 @@ def _finish(unit, acc, error, valid, frames, set_bits):
 
 # state: 0-3 y band-pass (lp1, bp1, lp2, bp2), 4-7 s band-pass, 8-9 sf(n-1), sf(n-2), 10 sum,
 # 11 set overloaded, 12-13 runs at 7 and at 0, 14 position in the set, 15 previous SEL, 16 samples so far
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
     full = (1 << set_bits) - 1
     found = 0
@@ -250,7 +253,7 @@ def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
 
 
 # CORRECTION
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _eps_table(error, valid, table):
     # eps at table[128 parked + code], parked being the unit swapped out (0 for none)
     for parked in range(8):
@@ -264,7 +267,7 @@ def _eps_table(error, valid, table):
 
 
 # state: 0 samples so far, 1-9 eps(n-1) to eps(n-9)
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _correct(counts, sels, swaps, out, state, error, valid, events):
     table = np.empty(1024, dtype=np.int64)
     _eps_table(error, valid, table)

@@ -21,3 +21,10 @@ R_U2 = 290.5e3
 
 NTF_POLE_RADIUS = 0.5
 NTF_POLE_ANGLE = 1.3                          # rad
+
+# OTAs under their loads at tt, from the model's block simulations (signoff sim of the model bench
+# at tt without mismatch); they set the calibration's response g and its scale
+OTA1_GAIN = 879.3
+OTA1_GBW_HZ = 65.06e6
+OTA2_GAIN = 1321.4
+OTA2_GBW_HZ = 133.9e6

@@ -6,7 +6,7 @@ import numpy as np
 from . import design, loop, modulator
 
 
-@numba.njit(cache=True)
+@numba.njit(cache=False)
 def _step(counts, sel, swap, plain_old, weighted_old, plain_new, weighted_new, unit_gain,
           k1, k2, kd, tz, before, after, state):
     x1, x2, v_old, outer_old = state[0], state[1], state[2], state[3]

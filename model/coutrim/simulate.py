@@ -1,0 +1,206 @@
+"""Cycle loop of the modulator model, with the errors of every block.
+
+Each period is two exact steps of the linear loop filter (circuit.discrete): the old DAC value up
+to the falling edge, the new one after it. Between steps the model adds what is not linear: the
+comparators' trip points with hysteresis, the unit currents of both DACs, the charge of each outer
+unit transition and swap, the reference's dependence on activity, OTA1's nonlinear summing-node
+error and the input-referred noise.
+"""
+
+import numpy as np
+from numba import njit
+
+from . import circuit, design
+
+HALF = 0.5
+
+
+class Loop:
+    """One modulator: its blocks, the precomputed steps and the state carried between chunks."""
+
+    def __init__(self, blocks, seed=1):
+        self.blocks = blocks
+        first, input_first, slope_first = circuit.discrete(blocks, HALF)
+        second, input_second, slope_second = circuit.discrete(blocks, 1.0 - HALF)
+        self.steps = np.stack([first, second])
+        self.inputs = np.stack([input_first, input_second])
+        self.slopes = np.stack([slope_first, slope_second])
+        rise, fall = circuit.trip_points(blocks)
+        self.trips = np.stack([rise, fall])
+        self.outer = 1.0 + np.asarray(blocks.outer_unit_error, dtype=float)
+        self.inner = 1.0 + np.asarray(blocks.inner_unit_error, dtype=float)
+        # The fit is in the block bench's orientation, X1P - X1N against S1P - S1N, which is the
+        # negative of X1 here; its linear terms are OTA1's gain and GBW, already in the loop.
+        fit = np.zeros(8)
+        fit[:7] = blocks.ota1_fit
+        fit[0] = fit[3] = 0.0
+        fit[7] = blocks.ota1_offset_v
+        self.nonlinear = fit
+        self.dynamic = np.array([blocks.transition_ppm, blocks.ref_activity_ppm, blocks.swap_ppm]) * 1e-6
+        self.noise_rms = np.sqrt(blocks.noise_v2_hz / (2.0 * blocks.period))
+        self.rng = np.random.default_rng(seed)
+        self.reset()
+
+    def reset(self, first_ones=4):
+        self.z = np.zeros(circuit.STATES)
+        self.decisions = np.zeros(7, dtype=np.int8)
+        self.decisions[:first_ones] = 1
+        self.carried = np.zeros(8, dtype=np.int8)         # data each outer unit drives, spare first
+        self.parked = np.zeros(8, dtype=np.int8)
+        self.parked[0] = 1
+        self.carried[1:] = self.decisions
+        self.held = np.zeros(3)                           # v_outer, v_inner and X1 at the last edge
+        self.held[0] = dac_value(self.outer, self.carried, self.parked)
+        self.held[1] = np.sum(self.inner * (2 * self.decisions - 1))
+        self.last_swap = 0
+
+    def prelude(self, mean, slope):
+        """Half a period ahead of the first rising edge, with the DACs as reset."""
+        w = np.array([mean, self.held[0], self.held[1], 0.0])
+        self.z = self.steps[1] @ self.z + self.inputs[1] @ w + self.slopes[1] * slope
+        self.held[2] = self.z[1]
+
+    def run(self, stimulus, sel, swap):
+        """Code words (bit j - 1 drives unit j) for a chunk.
+
+        stimulus holds, for each period, the mean of U and its slope (V a period) over the first
+        half and over the second half.
+        """
+        stimulus = np.ascontiguousarray(stimulus, dtype=float)
+        cycles = len(stimulus)
+        noise = self.rng.standard_normal(cycles) * self.noise_rms if self.noise_rms > 0 else np.zeros(cycles)
+        codes = np.empty(cycles, dtype=np.uint8)
+        current = np.array([self.blocks.c_1 / (HALF * self.blocks.period), 1.0 / self.blocks.r_2])
+        self.last_swap = _run(self.steps, self.inputs, self.slopes, self.trips, self.outer, self.inner,
+                              self.nonlinear, self.dynamic, current, stimulus, noise,
+                              np.asarray(sel, dtype=np.int8),
+                              np.asarray(swap, dtype=np.int8), self.z, self.decisions, self.carried,
+                              self.parked, self.held, self.last_swap, codes)
+        return codes
+
+
+@njit(cache=False)
+def dac_value(weight, carried, parked):
+    total = 0.0
+    for unit in range(8):
+        if not parked[unit]:
+            total += weight[unit] * (2 * carried[unit] - 1)
+    return total
+
+
+@njit(cache=False, inline="always")
+def _step(step, drive, ramp, slope, z, w, scratch):
+    for row in range(4):
+        acc = ramp[row] * slope
+        for col in range(4):
+            acc += step[row, col] * z[col] + drive[row, col] * w[col]
+        scratch[row] = acc
+    for row in range(4):
+        z[row] = scratch[row]
+
+
+@njit(cache=False)
+def _run(steps, inputs, slopes, trips, outer, inner, nonlinear, dynamic, current, stimulus, noise,
+         sel, swap, z, decisions, carried, parked, held, last_swap, codes):
+    w = np.zeros(4)
+    scratch = np.zeros(4)
+    step0, step1, drive0, drive1, ramp0, ramp1 = steps[0], steps[1], inputs[0], inputs[1], slopes[0], slopes[1]
+    for n in range(len(stimulus)):
+        # QUANTIZER AT THE RISING EDGE
+        y = -z[3]
+        word = 0
+        for k in range(7):
+            trip = trips[1, k] if decisions[k] else trips[0, k]
+            decisions[k] = 1 if y > trip else 0
+            word |= decisions[k] << k
+        codes[n] = word
+
+        # OTA1 NONLINEAR ERROR, from its swing and its output current into C1 and R2
+        v = -z[1]
+        i = -(current[0] * (z[1] - held[2]) + current[1] * z[1])
+        e_nl = (nonlinear[1] * v * v + nonlinear[2] * v * v * v + nonlinear[4] * i * i
+                + nonlinear[5] * i * i * i + nonlinear[6] * v * i + nonlinear[7])
+
+        # OLD CODE UP TO THE FALLING EDGE
+        w[0] = stimulus[n, 0] + noise[n]
+        w[1] = held[0]
+        w[2] = held[1]
+        w[3] = e_nl
+        _step(step0, drive0, ramp0, stimulus[n, 1], z, w, scratch)
+        held[2] = z[1]
+
+        # NEW CODE: SELECT, SWAP AND PARK
+        unit_sel = sel[n]
+        toggles = 0
+        for unit in range(1, 8):
+            bit = decisions[unit - 1]
+            if bit != carried[unit]:
+                toggles += 1
+            carried[unit] = bit
+            parked[unit] = 0
+        parked[0] = 1
+        carried[0] = carried[unit_sel] if unit_sel else 0
+        if unit_sel and swap[n]:
+            parked[0] = 0
+            parked[unit_sel] = 1
+        v_outer = dac_value(outer, carried, parked)
+        v_inner = 0.0
+        for unit in range(7):
+            v_inner += inner[unit] * (2 * decisions[unit] - 1)
+
+        # CHARGE OF THE EDGE, spread over the period that follows
+        swapped = 1 if (swap[n] != last_swap) else 0
+        last_swap = swap[n]
+        v_outer += dynamic[0] * toggles - dynamic[1] * toggles * v_outer + dynamic[2] * swapped
+        held[0] = v_outer
+        held[1] = v_inner
+
+        w[0] = stimulus[n, 2] + noise[n]
+        w[1] = v_outer
+        w[2] = v_inner
+        _step(step1, drive1, ramp1, stimulus[n, 3], z, w, scratch)
+    return last_swap
+
+
+def sine_stimulus(cycles, start, amplitude, freq, phase=0.0, offset=0.0, edge=HALF):
+    """Mean and slope of amplitude sin(2 pi freq t + phase) + offset over both halves of each period.
+
+    t in periods, freq in cycles a period; the first half ends at the DAC edge. The slope is the
+    chord over the half, in V a period.
+    """
+    stimulus = np.empty((cycles, 4))
+    _sine(stimulus, float(start), float(amplitude), 2.0 * np.pi * float(freq), float(phase), float(offset),
+          float(edge))
+    return stimulus
+
+
+@njit(cache=False)
+def _sine(out, start, amplitude, omega, phase, offset, edge):
+    # The phasor is rotated half by half and set again from sin and cos every 1024 periods, which
+    # keeps its rounding below 1e-12.
+    widths = (edge, 1.0 - edge)
+    turn_re = np.array([np.cos(omega * widths[0]), np.cos(omega * widths[1])])
+    turn_im = np.array([np.sin(omega * widths[0]), np.sin(omega * widths[1])])
+    re = im = 0.0
+    for n in range(out.shape[0]):
+        if n % 1024 == 0:
+            theta = omega * (start + n) + phase
+            re, im = np.cos(theta), np.sin(theta)
+        for half in range(2):
+            width = widths[half]
+            next_re = re * turn_re[half] - im * turn_im[half]
+            next_im = re * turn_im[half] + im * turn_re[half]
+            if omega == 0.0:
+                out[n, 2 * half] = amplitude * np.sin(phase) + offset
+            else:
+                out[n, 2 * half] = amplitude * (re - next_re) / (omega * width) + offset
+            out[n, 2 * half + 1] = amplitude * (next_im - im) / width
+            re, im = next_re, next_im
+
+
+def popcount(codes):
+    """Ones in each 7-bit code word."""
+    return _POPCOUNT[np.asarray(codes, dtype=np.uint8) & 0x7F]
+
+
+_POPCOUNT = np.array([bin(word).count("1") for word in range(128)], dtype=np.int64)

@@ -1,0 +1,108 @@
+# Block simulations for the model
+
+The model of errors and noise takes its parameters from short simulations of the blocks at its own run's corner, temperature and mismatch seed. `coutrim.blocks.measure(workdir, header, netlist, parts)` writes the decks of benches/model_blocks into workdir, each including signoff's header, its netlist of leaf cells and the SPICE of spice/ by absolute path. It runs them one after another with `ngspice -b` on one thread and returns a dict of floats and arrays. A deck that exits non-zero, prints an error line, never prints its closing `done = 1`, or leaves a figure missing, unreadable or not finite raises `BlockError`, so the command bench around it exits non-zero. The decks write no cache and read nothing from other benches.
+
+`python3 benches/model_blocks/run.py` measures every part from the SIGNOFF_* environment and prints each figure as `name = value` (array elements as `name_k`) and the CPU time of each deck.
+
+## Parts and decks
+
+| Part | Deck | Analyses |
+|---|---|---|
+| rc | rc.sp | one-point .ac at 1 MHz per candidate code |
+| ota, ota1_grid, noise | chain.sp (one run for any of the three) | .op and .ac, one DC sweep, .noise at 105 C |
+| comparator | quantizer.sp | one transient of 17 clock periods |
+| dac | dac.sp | one DC sweep of 24 steps |
+| dynamic | dynamic.sp | one transient of 23 clock periods |
+
+The rc deck runs whenever rc, ota, ota1_grid, noise or dynamic is asked for, because those decks need its trim code. The benches that compare the model with the transistors ask for rc, ota, comparator and dac, which the deck times below put near 45 s.
+
+**rc.** The trim reference of spice/rc_ref.sp chooses the code at the temperature of the update rule: 30 C nearer to 27 C than the run, or at 27 C both 57 C and -3 C, keeping the code with the larger residual. The parts are then read at the run's temperature. Rin and R2 are the resistors of the integrator networks, read at their driven ends. C1 is read at the summing nodes with the outputs driven, so the plates' parasitics to the substrate stay out of it. Rz and C2 are read as the series branch that the second summing node sees from OTA2's output, so Rz carries the share of the plate parasitic that the integrator sees (Rz reads about 2% above its resistor). Ru1 and Ru2 are seven steered units of dac_core and dac2_core with their switches, as in rc_trim. `rc_residual_pct` is the worst of the four time constants against the loop design, as in rc_trim. The deck also chooses the code for 105 C (chosen at 75 C) for the noise run.
+
+**chain.** Both integrators with the loads of the ota1_loop and ota2_loop testbenches: Rin from a 50 Ohm source, dac_core and dac2_core at code 4 with the spare parked, the bias block, wire estimates, and the quantizer evaluating with its clock held high. Bench-only servos hold each output at its target through 1 kH, as in the loop testbenches. The trim code is the rc deck's.
+
+- Each OTA's open-loop gain is its differential output over its differential input in an .ac with the loop closed, so each OTA drives its real load. The 1 Hz point is the DC gain, with R2 ending on a held summing node. The input is driven in antiphase on both sides for this run, because with mismatch the common mode of a one-sided drive reached the differential output and moved the low-frequency gain by 10% (813 against 896 in a sampled run). `ota1_gbw_hz` and `ota2_gbw_hz` come from the one-pole fit A0 / (1 + j f / fp) with A0 at DC over 20 to 60 MHz, and the unity-gain frequency and phase there are printed for information.
+- OTA1's static error is the differential summing-node voltage (S1P - S1N) against the differential output swing (X1P - X1N) and the differential pin current (P less N, out of the OTA). Bench-only current sources at OTA1's outputs hold the pin current at its set value whatever the load takes, so swing and current are set apart at DC. The grid is 7 swings from -0.6 to 0.6 V by 5 currents from -24 to 24 uA. `ota1_offset_v` is the fitted constant and `ota1_fit` holds a1, a2, a3, b1, b2, b3 and c of a1 v + a2 v^2 + a3 v^3 + b1 i + b2 i^2 + b3 i^3 + c v i, in V, A and their powers. With R2 as the only DC load, 1 / (a1 + b1 / R2) gives back `ota1_gain` within 0.3% at tt and slow and 0.8% at fast.
+- The noise run raises the servo inductors to 1 GH, so the servos are open from 1 kHz up, sets the bank to the code for 105 C, and overrides the header's temperature with `option temp = 105` inside the control block, for this analysis only. `.noise` from the differential input to OTA2's output (dec 10, 1 kHz to 400 kHz, default solver) gives the input-referred density, which is averaged over 1 kHz to 320 kHz. OTA2, R2 and the inner DAC are referred back through the first integrator by the same run. Each device's contribution is summed into the groups printed beside `noise_v2_hz`. The run is refused unless Rin's share lies within 0.7 to 1.4 of 2 x 4kTR for 31.4 kOhm at 105 C, which shows that the poly resistors make noise. This is an estimate from .noise of a clocked circuit, with the DACs at one held code.
+
+**comparator.** The bias block with its reference drivers, the ladder and the reference load of both DACs (two 19.69 kOhm resistors), the clock through clkbuf, and seven comparators each driven from its own input behind 1 kOhm per side, each loaded by its data latch pair. The eight park latch pairs are replaced by their clock pin capacitance (2.9 fF on CK, 2.6 fF on CKB each, small-signal at tt), because their switching added 60% to the run. A successive approximation like that of the comparator testbench (six steps from 32 mV) brings each input within 1 mV of its trip point. A common staircase then adds 1 mV steps from -2.5 to +2.5 mV and back to -2.5 mV. The rising trip point is the midpoint of the last low and first high input of the rising run and the falling trip point that of the falling run, so both have about 1 mV of resolution. `comparator_offset_v` is their mean less the ideal threshold (-0.6 to 0.6 V), so it includes the ladder's and references' gain error, and `comparator_hysteresis_v` is rising less falling. `comparator_offset_tap_v` is the same mean less the actual tap difference (`ladder_threshold_v`), the comparator's own offset, for a model that scales the thresholds by `ref_gain` itself. Note that with mismatch the reference gain error is large at the outer thresholds (a sample at tt read `ref_gain` 0.970, 18 mV at 0.6 V), so the model must use one of the two offsets and never add `ref_gain` to `comparator_offset_v`. The search ends on whole millivolts about the ideal threshold, so `comparator_offset_v` reads in steps of 1 mV. A comparator that does not trip exactly once on each run of the staircase stops the run.
+
+**dac.** The bias block with the ladder, both cores and the summing nodes held at the bias block's VCM by sources. One DC sweep sets the latch levels (behind 1 kOhm) step by step: outer unit k alone in use with its data low and high at steps 2k and 2k + 1, the others parked, then the inner units turned high one by one. The unit current is a quarter of the change of the differential output current, as in dac_units. `outer_unit_error` (units 0 to 7, the spare first) and `inner_unit_error` (units 1 to 7) are relative to their own means, and `ref_gain` is (VREFP - VREFN) / 0.6 V at the first step. Tolerances are tightened to reltol = 1e-6 for the sweep, because without mismatch the default tolerances left errors of 0.2%.
+
+**dynamic.** The dac_dynamic testbench's schedule and measurement (its post script's functions are imported), with the quantizer left out: the seven comparator outputs are driven 1 ns after each rising edge with 200 ps ramps behind 1 kOhm, the ladder stays on the references, the comparators' bias outputs go into diodes like their own, and their clock pins are 90 fF on CK. `transition_ppm` is signed (the post script prints its size), `swap_ppm` is the larger of the park and return charges, and `ref_activity_ppm` is as in dac_dynamic.
+
+## Results
+
+`signoff sim build/model_blocks/probe.toml model_blocks --corner CORNER --samples 0`, schematic cells with the drawn dac_core, nominal runs at the corners' own temperatures:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| trim_code (noise run) | 6 (5) | 1 (0) | 13 (13) |
+| rc_residual_pct | 0.39 | 2.78 | 3.71 |
+| r_in, r_u1 (kOhm) | 30.00, 156.8 | 32.91, 172.3 | 27.20, 142.1 |
+| r_2, r_z, r_u2 (kOhm) | 34.79, 36.82, 290.3 | 37.52, 39.96, 313.0 | 32.11, 33.68, 268.0 |
+| c_1, c_2 (pF) | 2.657, 1.000 | 2.397, 0.902 | 2.986, 1.124 |
+| ota1_gain, ota1_gbw_hz | 879, 65.1 MHz | 978, 64.0 MHz | 388, 62.9 MHz |
+| ota2_gain, ota2_gbw_hz | 1321, 134 MHz | 1325, 127 MHz | 528, 132 MHz |
+| ota1 unity-gain frequency and phase | 145 MHz, -171 deg | 177 MHz, -171 deg | 135 MHz, -174 deg |
+| ota2 unity-gain frequency and phase | 450 MHz, -130 deg | 525 MHz, -141 deg | 284 MHz, -102 deg |
+| ota1_fit a1 (V/V), b1 (V/A) | 3.84e-4, 26.3 | 3.76e-4, 24.3 | 7.93e-4, 57.8 |
+| ota1_fit a3 (V/V^3), b3 (V/A^3) | 1.31e-5, 4.58e8 | 2.85e-5, 4.45e8 | 2.47e-5, 1.95e9 |
+| ota1_fit_rms_v | 1.2 uV | 1.2 uV | 5.7 uV |
+| noise_v2_hz (at 105 C) | 6.95e-15 | 7.61e-15 | 6.24e-15 |
+| of which Rin, outer DAC, OTA1, references | 1.31, 1.76, 1.70, 2.14e-15 | 1.47, 1.97, 1.91, 2.21e-15 | 1.14, 1.53, 1.49, 2.06e-15 |
+| comparator_offset_v, comparators 1 to 7 (mV) | 2.0, 1.0, 1.0, 0.0, -1.0, -1.0, -2.0 | 1.0, 1.0, 1.0, 0.0, -1.0, -1.0, -1.0 | 4.0, 3.0, 1.0, 0.0, -1.0, -3.0, -4.0 |
+| comparator_hysteresis_v, largest size | 5 uV | 0.6 uV | 2 uV |
+| ref_gain | 0.9968 | 0.9973 | 0.9922 |
+| outer and inner unit errors, largest size | 8e-8, 6e-7 | 2e-9 | 6e-9 |
+| transition_ppm | -1253 | -2679 | -900 |
+| ref_activity_ppm | 645 | 659 | 649 |
+| swap_ppm (park, return) | 2447, 1170 | 3262, 2147 | 1853, 377 |
+
+Without mismatch the comparator offsets are the reference gain error at each threshold, within the 1 mV resolution, and the hysteresis is below the resolution. The second-integrator group and the C1 bank switches add under 4e-17 V^2/Hz of noise.
+
+The dynamic figures differ from the dac_dynamic testbench's (CI run of fd42d5d: transition 1578, 2498 and 815 ppm in size, reference activity 540, 539 and 558 ppm, park 2149, 3075 and 1667 ppm) by 6 to 20%, which is the cost of leaving the comparators out.
+
+## Mismatch
+
+`signoff sim build/model_blocks/probe.toml model_blocks --corner tt --samples 2 -j 2`, two samples:
+
+| Figure | sample 1 | sample 2 |
+|---|---|---|
+| comparator_offset_v, comparators 1 to 7 (mV) | 9, 10, 12, -12, -7, 4, -24 | -1, -2, 0, 2, -9, -18, 8 |
+| the same against the actual taps (mV) | -8.8, -1.4, 5.8, -12.0, -0.8, 15.4, -6.2 | -6.7, -5.6, -2.3, 2.0, -6.7, -14.3, 13.7 |
+| ref_gain | 0.9700 | 0.9901 |
+| ota1_offset_v (mV), ota1_gain | 0.14, 895.5 | -3.19, 896.4 |
+| outer and inner unit error sigma (%) | 0.085, 0.131 | 0.099, 0.144 |
+| noise_v2_hz | 6.89e-15 | 6.97e-15 |
+| transition_ppm, ref_activity_ppm, swap_ppm | -1628, 608, 2710 | -399, 653, 6859 |
+| CPU of all decks | 105 s | 99 s |
+
+The offsets against the taps were computed from the printed taps, since `comparator_offset_tap_v` was added after these runs. The swap charge of sample 2 is nearly three times the nominal one and the transition charge a third of it. A single park window carries the swap figure, and two samples are not enough to say why it moves this much.
+
+## Run time
+
+CPU seconds of each deck, with the three corners running side by side and other simulations on the machine (load near 5 on 8 cores):
+
+| Deck | tt | slow | fast |
+|---|---|---|---|
+| rc | 4.7 | 4.6 | 4.9 |
+| chain | 25.9 | 36.8 | 28.2 |
+| quantizer | 19.4 | 20.2 | 18.0 |
+| dac | 2.5 | 4.2 | 4.3 |
+| dynamic | 59.6 | 63.7 | 69.0 |
+| whole command | 115 | 132 | 127 |
+
+Parsing takes about 12 s of the chain run and 7 s of the quantizer run, mostly the expansion of dac_core and the quantizer. The dynamic deck alone takes half the time, and with it the slow and fast runs are over the 120 s that a model run can give its blocks. Without it a run takes 55 to 68 s.
+
+## What is left out
+
+- The OTA1 grid is static. Its dynamic error is left to the one-pole gain and GBW.
+- The gains are read at one output level and the common-mode operating point.
+- The noise run holds the DACs at one code and does not see the clocked switching of any block.
+- The dynamic deck has no comparators, so their kickback onto the references and their real output edges are missing.
+- The comparator run has no park latch pairs, only their clock load, and each comparator has its own input with a share of the input bus wire, not the shared OTA2 output.
+
+## Findings while building the decks
+
+- C1 and C2 first read 1% to 2% high and the fast residual read 4.98% against 3.71% in rc_trim, because the capacitance was read at the driven side, where the plate's parasitic to the substrate adds to it. Reading it at the summing-node side fixed it.
+- A nested DC sweep of swing and current took 45 s at tt for 169 points and 42 s at slow for 49, because ngspice starts every outer step from a fresh operating point (about 1000 Newton iterations at slow). One sweep of an index that walks the grid, the swing back and forth along each current, avoids it. Newton still needs about 300 iterations per volt of swing at slow, so the grid was cut to 35 points.
