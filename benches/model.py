@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT / "model"))
 from coutrim import blocks, circuit, runs  # noqa: E402
 
 REQUIRED = ("r_in", "r_u1", "r_2", "r_z", "r_u2", "c_1", "c_2", "ota1_gain", "ota1_gbw_hz", "ota2_gain",
-            "ota2_gbw_hz", "ota1_fit", "ref_gain", "comparator_offset_v", "comparator_hysteresis_v",
-            "outer_unit_error", "inner_unit_error", "transition_ppm", "ref_activity_ppm", "swap_ppm",
-            "noise_v2_hz")
+            "ota2_gbw_hz", "ota1_fit", "ota1_offset_v", "ref_gain", "comparator_offset_tap_v",
+            "comparator_hysteresis_v", "outer_unit_error", "inner_unit_error", "transition_ppm",
+            "ref_activity_ppm", "swap_park_ppm", "swap_return_ppm", "noise_v2_hz")
 
 
 def cpu_seconds():

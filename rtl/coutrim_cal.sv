@@ -31,12 +31,14 @@ module coutrim_cal #(
   localparam int MAX_FRAMES  = 16;
   localparam int OVERLOAD_RUN = 4;
 
-  localparam int SUM_EPS_BITS = 19;          // eps at the errors' 17 fraction bits
-  localparam int EPS_BITS  = 14;             // eps rounded to 12 fraction bits
+  localparam int SUM_EPS_BITS = 21;          // eps at the errors' 17 fraction bits
+  localparam int EPS_BITS  = 15;             // eps rounded to 12 fraction bits
+  localparam int MEAN_RECIP = 9362;          // 2^16 / 7
   localparam int EPS_SHIFT = 5;
   localparam int FIR_BITS  = 28;
   localparam int FIR_SHIFT = 10;             // tap fraction bits
   localparam int G1 = 319, G2 = 973, G3 = 173, G4 = -367, G5 = -237, G6 = 57, G7 = 128, G8 = 31, G9 = -43;
+  localparam int G10 = -32, G11 = 5, G12 = 16, G13 = 5, G14 = -5, G15 = -4;
 
   localparam logic [SET_BITS-1:0] SET_LAST = '1;
 
@@ -286,16 +288,29 @@ module coutrim_cal #(
   end
 
   // CORRECTION
-  // eps sums the stored errors of the units that carry data; g_0 is 0, so only past eps enter.
+  // eps sums the stored errors of the units that carry data, less the mean of the seven, so that
+  // the spare's own error stays a gain error of the channel; g_0 is 0, so only past eps enter.
+  logic signed [SUM_EPS_BITS-1:0] error_total;
+  logic signed [SUM_EPS_BITS+15:0] mean_product;
+  logic signed [SUM_EPS_BITS-1:0] error_mean;
   logic signed [SUM_EPS_BITS-1:0] eps_sum;
   logic signed [EPS_BITS-1:0]     eps;
-  logic signed [EPS_BITS-1:0]     eps_late [1:9];
+  logic signed [EPS_BITS-1:0]     eps_late [1:15];
   logic signed [FIR_BITS-1:0]     fir;
   logic signed [FIR_BITS-1:0]     corrected;
 
   // Conditional operators rather than if, so that an unknown valid bit reaches Y_CAL in simulation.
   always_comb begin
-    eps_sum = '0;
+    error_total = '0;
+    for (int unit = 1; unit <= 7; unit++)
+      error_total = error_total + (valid[unit] ? SUM_EPS_BITS'(error[unit]) : SUM_EPS_BITS'(0));
+  end
+
+  assign mean_product = (SUM_EPS_BITS+16)'(error_total) * (SUM_EPS_BITS+16)'(MEAN_RECIP);
+  assign error_mean   = SUM_EPS_BITS'((mean_product + ((SUM_EPS_BITS+16)'(1) <<< 15)) >>> 16);
+
+  always_comb begin
+    eps_sum = -(error_mean * SUM_EPS_BITS'(y_code));
     for (int unit = 1; unit <= 7; unit++)
       eps_sum = eps_sum + ((valid[unit] && !(swap && sel == 3'(unit)))
                            ? (code[unit - 1] ? SUM_EPS_BITS'(error[unit]) : -SUM_EPS_BITS'(error[unit]))
@@ -308,17 +323,20 @@ module coutrim_cal #(
              + FIR_BITS'(G3) * FIR_BITS'(eps_late[3]) + FIR_BITS'(G4) * FIR_BITS'(eps_late[4])
              + FIR_BITS'(G5) * FIR_BITS'(eps_late[5]) + FIR_BITS'(G6) * FIR_BITS'(eps_late[6])
              + FIR_BITS'(G7) * FIR_BITS'(eps_late[7]) + FIR_BITS'(G8) * FIR_BITS'(eps_late[8])
-             + FIR_BITS'(G9) * FIR_BITS'(eps_late[9]);
+             + FIR_BITS'(G9) * FIR_BITS'(eps_late[9]) + FIR_BITS'(G10) * FIR_BITS'(eps_late[10])
+             + FIR_BITS'(G11) * FIR_BITS'(eps_late[11]) + FIR_BITS'(G12) * FIR_BITS'(eps_late[12])
+             + FIR_BITS'(G13) * FIR_BITS'(eps_late[13]) + FIR_BITS'(G14) * FIR_BITS'(eps_late[14])
+             + FIR_BITS'(G15) * FIR_BITS'(eps_late[15]);
 
   assign corrected = (FIR_BITS'(y_code) <<< 12) + ((fir + (FIR_BITS'(1) <<< (FIR_SHIFT - 1))) >>> FIR_SHIFT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int tap = 1; tap <= 9; tap++) eps_late[tap] <= '0;
+      for (int tap = 1; tap <= 15; tap++) eps_late[tap] <= '0;
       y_cal <= '0;
     end else begin
       eps_late[1] <= eps;
-      for (int tap = 2; tap <= 9; tap++) eps_late[tap] <= eps_late[tap - 1];
+      for (int tap = 2; tap <= 15; tap++) eps_late[tap] <= eps_late[tap - 1];
       if (corrected > FIR_BITS'(32767))       y_cal <= 16'sd32767;
       else if (corrected < -FIR_BITS'(32768)) y_cal <= -16'sd32768;
       else                                     y_cal <= corrected[15:0];

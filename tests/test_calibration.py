@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coutrim import calibration, design, unit_loop
+from coutrim import calibration, circuit, design, simulate, unit_loop
 from coutrim.sequencer import Sequencer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,26 +38,40 @@ def test_known_errors_recovered_at_sign_and_scale():
     assert model.errors_dac_units() == pytest.approx(errors[1:] - errors[0], abs=0.006)
 
 
+def typical_codes(errors, cycles, tone_bin, phase):
+    """Code words of the model's loop with the OTAs at tt, -3 dBFS."""
+    blocks = circuit.Blocks(ota1_gain=design.OTA1_GAIN, ota1_gbw_hz=design.OTA1_GBW_HZ,
+                            ota2_gain=design.OTA2_GAIN, ota2_gbw_hz=design.OTA2_GBW_HZ).with_units(errors)
+    loop = simulate.Loop(blocks)
+    amplitude = 0.8 * 10 ** (-3 / 20)
+    idle = np.zeros(cycles, dtype=np.int8)
+    return loop.run(simulate.sine_stimulus(cycles, 0, amplitude, tone_bin / cycles, phase), idle, idle)
+
+
 def test_correction_removes_the_mismatch_in_band():
+    # The correction leaves the mean of the errors as a gain, so the in-band error is taken after
+    # the best gain on the mismatch-free record is removed.
     errors = np.array([0.0, 0.02, -0.03, 0.025, -0.02, 0.015, -0.025, 0.03])
     cycles = 1 << 15
-    tone = (7.0 * 10 ** (-3 / 20), 41 / cycles, 0.2)
+    ideal = 2.0 * simulate.popcount(typical_codes(np.zeros(8), cycles, 41, 0.2)) - 7.0
+    codes = typical_codes(errors, cycles, 41, 0.2)
     idle = np.zeros(cycles, dtype=np.int8)
-    ideal = unit_loop.UnitLoop(np.zeros(8), *tone).run(idle, idle) * 2.0 - 7.0
-    counts = unit_loop.UnitLoop(errors, *tone).run(idle, idle)
 
     model = calibration.Calibrator(SHORT)
-    model.update(counts, idle, idle, idle)
+    model.update_code(codes, idle, idle, idle)
     model.correct_errors[1:] = np.round((errors[1:] - errors[0]) * UNIT)
     model.correct_valid[1:] = 1
-    corrected = model.correct_float(counts, idle, idle)
+    corrected = model.correct_code_float(codes, idle, idle)
 
     def in_band(x):
-        spectrum = np.fft.rfft((x - ideal) * np.hanning(cycles))
+        window = np.hanning(cycles)
         edge = int(320e3 / design.CLOCK_HZ * cycles)
-        return np.sum(np.abs(spectrum[1:edge]) ** 2)
+        reference = np.fft.rfft(ideal * window)[1:edge]
+        spectrum = np.fft.rfft(x * window)[1:edge]
+        gain = np.vdot(reference, spectrum) / np.vdot(reference, reference)
+        return np.sum(np.abs(spectrum - gain * reference) ** 2)
 
-    plain, fixed = in_band(counts * 2.0 - 7.0), in_band(corrected)
+    plain, fixed = in_band(2.0 * simulate.popcount(codes) - 7.0), in_band(corrected)
     assert fixed < plain / 100.0                      # at least 20 dB
 
 
@@ -216,7 +230,7 @@ def test_rtl_constants_equal_the_computed_ones():
     assert [rtl[f"G{m}"] for m in range(1, calibration.G_TAPS)] == computed["g_taps"][1:]
     assert computed["g_taps"][0] == 0
     for name in ("FILTER_FRAC", "COEF_SHIFT", "MEAN_EXTRA", "MEAN_BITS", "MULT_BITS", "SCALE_SHIFT",
-                 "RECIP_SHIFT", "ERROR_BITS", "MAX_FRAMES"):
+                 "RECIP_SHIFT", "ERROR_BITS", "MAX_FRAMES", "MEAN_RECIP"):
         assert rtl[name] == getattr(calibration, name), name
     assert rtl["OVERLOAD_RUN"] == calibration.OVERLOAD_RUN
     assert rtl["EPS_SHIFT"] == calibration.ERROR_FRAC - calibration.EPS_FRAC

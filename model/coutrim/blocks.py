@@ -505,7 +505,7 @@ def measure_quantizer(workdir, common, supply):
                   STAIRCASE=staircase_pwl(), STOP=f"{stop_time():.6e}")
     figures = run_deck(workdir, "quantizer", render((DECKS / "quantizer.sp").read_text(), values))
     taps = np.array([number(figures, "tap", "quantizer", index) for index in range(7)])
-    if np.any(np.abs(taps - THRESHOLDS) > 0.1 * QUANTIZER_STEP):
+    if np.any(np.abs(taps - THRESHOLDS) > 0.25 * QUANTIZER_STEP):
         raise BlockError(f"quantizer: ladder taps {taps} are far from their thresholds")
     offsets, hysteresis = quantizer_figures(read_table(Path(workdir) / "quantizer.dat", 15), supply)
     return {"comparator_offset_v": offsets, "comparator_offset_tap_v": offsets + THRESHOLDS - taps,

@@ -16,9 +16,10 @@ MEAN_BITS = 24
 MULT_BITS = 17                                # unsigned multiplier of the serial product
 SCALE_SHIFT = 19
 RECIP_SHIFT = 16
-G_TAPS = 10
+G_TAPS = 16
 G_FRAC = 10
 EPS_FRAC = 12                                 # eps rounded before the g taps
+MEAN_RECIP = 9362                             # 2^16 / 7, for the mean of the seven errors
 YCAL_FRAC = 12
 YCAL_BITS = 16
 
@@ -255,18 +256,24 @@ def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
 # CORRECTION
 @numba.njit(cache=False)
 def _eps_table(error, valid, table):
-    # eps at table[128 parked + code], parked being the unit swapped out (0 for none)
+    # eps at table[128 parked + code], parked being the unit swapped out (0 for none), less the
+    # mean of the seven errors times y
+    total = 0
+    for unit in range(1, 8):
+        if valid[unit] == 1:
+            total += error[unit]
+    mean = (total * MEAN_RECIP + (1 << 15)) >> 16
+    shift = ERROR_FRAC - EPS_FRAC
     for parked in range(8):
         for word in range(128):
-            eps = 0
+            eps = -mean * (2 * POPCOUNT[word] - 7)
             for unit in range(1, 8):
                 if valid[unit] == 1 and unit != parked:
                     eps += error[unit] if (word >> (unit - 1)) & 1 else -error[unit]
-            shift = ERROR_FRAC - EPS_FRAC
             table[128 * parked + word] = (eps + (1 << (shift - 1))) >> shift
 
 
-# state: 0 samples so far, 1-9 eps(n-1) to eps(n-9)
+# state: 0 samples so far, 1-15 eps(n-1) to eps(n-15)
 @numba.njit(cache=False)
 def _correct(counts, sels, swaps, out, state, error, valid, events):
     table = np.empty(1024, dtype=np.int64)
@@ -275,9 +282,11 @@ def _correct(counts, sels, swaps, out, state, error, valid, events):
     start = state[0]
     shift = EPS_FRAC + G_FRAC - YCAL_FRAC
     high = (1 << (YCAL_BITS - 1)) - 1
-    g1, g2, g3, g4, g5, g6, g7, g8, g9 = G[1], G[2], G[3], G[4], G[5], G[6], G[7], G[8], G[9]
-    e1, e2, e3, e4, e5, e6, e7, e8, e9 = state[1], state[2], state[3], state[4], state[5], state[6], \
-        state[7], state[8], state[9]
+    (g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15) = (
+        G[1], G[2], G[3], G[4], G[5], G[6], G[7], G[8], G[9], G[10], G[11], G[12], G[13], G[14], G[15])
+    (e1, e2, e3, e4, e5, e6, e7, e8, e9, e10, e11, e12, e13, e14, e15) = (
+        state[1], state[2], state[3], state[4], state[5], state[6], state[7], state[8], state[9], state[10],
+        state[11], state[12], state[13], state[14], state[15])
     for n in range(counts.shape[0]):
         while next_event < events.shape[0] and events[next_event, 0] <= start + n:
             error[events[next_event, 1]] = events[next_event, 2]
@@ -289,12 +298,15 @@ def _correct(counts, sels, swaps, out, state, error, valid, events):
         eps = table[128 * np.int64(sels[n]) * np.int64(swaps[n]) + word]
 
         # Taps in registers; a history array in memory runs several times slower.
-        fir = g1 * e1 + g2 * e2 + g3 * e3 + g4 * e4 + g5 * e5 + g6 * e6 + g7 * e7 + g8 * e8 + g9 * e9
+        fir = (g1 * e1 + g2 * e2 + g3 * e3 + g4 * e4 + g5 * e5 + g6 * e6 + g7 * e7 + g8 * e8
+               + g9 * e9 + g10 * e10 + g11 * e11 + g12 * e12 + g13 * e13 + g14 * e14 + g15 * e15)
         value = ((2 * count - 7) << YCAL_FRAC) + ((fir + (1 << (shift - 1))) >> shift)
         out[n] = min(max(value, -high - 1), high)
-        e9, e8, e7, e6, e5, e4, e3, e2, e1 = e8, e7, e6, e5, e4, e3, e2, e1, eps
-    state[1], state[2], state[3], state[4], state[5], state[6] = e1, e2, e3, e4, e5, e6
-    state[7], state[8], state[9] = e7, e8, e9
+        (e15, e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1) = (
+            e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1, eps)
+    (state[1], state[2], state[3], state[4], state[5], state[6], state[7], state[8], state[9], state[10],
+        state[11], state[12], state[13], state[14], state[15]) = (
+        e1, e2, e3, e4, e5, e6, e7, e8, e9, e10, e11, e12, e13, e14, e15)
     state[0] += counts.shape[0]
     return next_event
 

@@ -47,7 +47,8 @@ class Blocks:
     inner_unit_error: np.ndarray = field(default_factory=lambda: np.zeros(7))
     transition_ppm: float = 0.0
     ref_activity_ppm: float = 0.0
-    swap_ppm: float = 0.0
+    swap_park_ppm: float = 0.0
+    swap_return_ppm: float = 0.0
     noise_v2_hz: float = 0.0
     period: float = design.PERIOD
 
@@ -55,13 +56,13 @@ class Blocks:
     def from_figures(cls, figures, required=()):
         """Blocks from the figures of the block simulations; a missing or non-finite figure stops."""
         names = {f.name for f in fields(cls)}
+        missing = [name for name in required if name not in figures]
+        if missing:
+            raise ValueError(f"block figures missing: {', '.join(missing)}")
         figures = dict(figures)
         # The trip points are taken against the ladder's own taps, which already follow VREFP - VREFN.
         if "comparator_offset_tap_v" in figures:
             figures["comparator_offset_v"] = figures.pop("comparator_offset_tap_v")
-        missing = [name for name in required if name not in figures]
-        if missing:
-            raise ValueError(f"block figures missing: {', '.join(missing)}")
         values = {}
         for name, value in figures.items():
             if name not in names:

@@ -36,7 +36,8 @@ class Loop:
         fit[0] = fit[3] = 0.0
         fit[7] = blocks.ota1_offset_v
         self.nonlinear = fit
-        self.dynamic = np.array([blocks.transition_ppm, blocks.ref_activity_ppm, blocks.swap_ppm]) * 1e-6
+        self.dynamic = np.array([blocks.transition_ppm, blocks.ref_activity_ppm, blocks.swap_park_ppm,
+                                 blocks.swap_return_ppm]) * 1e-6
         self.noise_rms = np.sqrt(blocks.noise_v2_hz / (2.0 * blocks.period))
         self.rng = np.random.default_rng(seed)
         self.reset()
@@ -149,9 +150,11 @@ def _run(steps, inputs, slopes, trips, outer, inner, nonlinear, dynamic, current
             v_inner += inner[unit] * (2 * decisions[unit] - 1)
 
         # CHARGE OF THE EDGE, spread over the period that follows
-        swapped = 1 if (swap[n] != last_swap) else 0
+        swapped = 0.0
+        if swap[n] != last_swap:
+            swapped = dynamic[2] if swap[n] else dynamic[3]
         last_swap = swap[n]
-        v_outer += dynamic[0] * toggles - dynamic[1] * toggles * v_outer + dynamic[2] * swapped
+        v_outer += dynamic[0] * toggles - dynamic[1] * toggles * v_outer + swapped
         held[0] = v_outer
         held[1] = v_inner
 

@@ -1,6 +1,6 @@
 # Calibration arithmetic
 
-coutrim_cal estimates each outer unit's error against the spare, stores the seven errors and corrects every output word with them. The model twin is `coutrim.calibration`, which is bit-true with the RTL cycle by cycle, including the edge at which a new error reaches Y_CAL. Every constant typed into the RTL comes from `calibration.constants()` at the design gains, and a test compares the two.
+coutrim_cal estimates each outer unit's error against the spare, stores the seven errors and corrects every output word with them. The model twin is `coutrim.calibration`, which is bit-true with the RTL cycle by cycle, including the edge at which a new error reaches Y_CAL. Every constant typed into the RTL comes from `calibration.constants()`, and a test compares the two.
 
 ## Data path
 
@@ -47,15 +47,15 @@ The lower edge sits at 600 kHz rather than 450 kHz because a tone at 300 kHz oth
 
 ## Scale and g
 
-For a white s, the mean product per unit of Delta/2 is kappa = sum over i of (h * g)(i + 2) h(i), with h the band-pass response as built and g the response from the outer DAC to the code (`loop.loop_polynomials` with kd = 0 for the outer path, over 1 - H of the whole loop). At the design gains kappa = 0.1577, which gives SCALE = 2^(17 + 1 + 19) / (kappa 2^(20 + 4)) = 51939.
+For a white s, the mean product per unit of Delta/2 is kappa = sum over i of (h * g)(i + 2) h(i), with h the band-pass response as built and g the response from the outer DAC to the code. g is taken from the model's loop with OTA1 and OTA2 at their tt gain and gain-bandwidth under load (`circuit.outer_response`, OTA figures from the model's block simulations at tt), which gives kappa = 0.1633 and SCALE = 2^(17 + 1 + 19) / (kappa 2^(20 + 4)) = 50170.
 
-g starts 0, 0.485, 0.867, -0.129, -0.251, -0.035, 0.054, 0.023 and sums to 1. It peaks at two cycles, which is where the filtered s is taken. Ten taps at 10 fraction bits (0, 497, 887, -132, -257, -36, 55, 24, -7, -8) differ from the full response by -59 dB at worst in the signal band.
+g starts 0, 0.312, 0.950, 0.169, -0.358, -0.231, 0.056, 0.125 and sums to 1 less the OTAs' finite gain. It peaks at two cycles, which is where the filtered s is taken. Ten taps at 10 fraction bits (0, 319, 973, 173, -367, -237, 57, 128, 31, -43) sum to 1.010 and differ from the full response by -38.5 dB at worst in the signal band, so the correction leaves about 1.2% of an error, far below the residual of the estimates.
 
-A known set of errors is recovered at the right sign and scale by the model (misses of 0.15% to 0.32% at worst over three tone phases, after four frames of 2^16 cycles, for errors of 1.5% to 3%), and exact errors in the correction take the in-band error of a mismatched loop at least 20 dB down towards the mismatch-free loop.
+The first version took g from the ideal loop (`loop.loop_polynomials`, 0, 0.485, 0.867, -0.129, ...). In the model with the blocks' own OTAs every estimate then came out 4% to 10% high and the correction missed by as much, so the 2% mismatch case lost 1.8 to 2.8 dB against the mismatch-free loop (see the model note).
 
 ## Spread of one estimate
 
-We ran the ideal loop with unit errors drawn at 1% (a new draw per seed), a -3 dBFS tone, SET_BITS = 20, and took the raw estimate of every set after the first.
+We ran the ideal loop with unit errors drawn at 1% (a new draw per seed), a -3 dBFS tone, SET_BITS = 20, and took the raw estimate of every set after the first. These runs used the constants of the ideal loop's g, and the table was not measured again with the present constants.
 
 | Tone | Seeds | Estimates | Spread | Mean miss |
 |---|---|---|---|---|
