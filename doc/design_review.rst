@@ -31,13 +31,15 @@ First review
        at 320 kHz.
      - serious
      - Y_CAL = y + g * eps, through the outer-DAC-to-code response.
-     - Pending: the correction in coutrim_cal and the model (row cal_loss_2pct).
+     - The correction in coutrim_cal and its twin; bench model (row cal_loss_2pct);
+       ``tests/test_model.py`` (exact errors within 0.5 dB, g doubled or negated fails).
    * - R3
      - Averaging from a reset value of zero, and too few frames, leave too much unit error.
      - serious
      - A valid bit loads the first estimate, later ones are averaged, and the model
        calibrates for eight frames.
-     - Pending: the correlator and error store, the model (rows sndr_cal, cal_loss_2pct).
+     - Bench model, eight frames at four seeds a corner (rows sndr_cal, cal_loss_2pct); bench
+       logic, reset followed by two frames (row logic_bench).
    * - R4
      - The short-record SNDR moved 16 dB with the input's start phase.
      - moderate
@@ -51,12 +53,14 @@ First review
      - CODE comes from the latch pairs, which change on the falling edge, and the logic
        takes it on the rising edge.
      - The whole-modulator run, where the co-simulated logic reads CODE from the latch
-       pairs (row swap_path). The flow's constraint on CODE is pending with the flow.
+       pairs (row swap_path); the flow's constraint of CODE against the falling edge
+       (rows setup_slow to hold_fast).
    * - R6
      - An overloaded loop writes an estimate of zero.
      - serious
      - A set with four cycles at full scale is discarded.
-     - Pending: the correlator and its logic-bench case.
+     - Bench logic, an over-range segment inside a set (row logic_bench);
+       ``tests/test_calibration.py``.
    * - R7
      - With SEL = 0 the swap bit was undefined.
      - serious
@@ -71,7 +75,7 @@ First review
        the worst residual is 2.74% at slow, -20 C, so the model must take the measured
        residual plus drift rather than 4%.
      - Bench rc_trim at tt, slow and fast, each at -20 C and 105 C (row trim_residual);
-       the model at plus and minus the residual is pending.
+       bench model, whose R and C take the code chosen 30 C nearer to 27 C.
    * - R9
      - A sinc3 of 32 needs 94 input samples, so a record without warm-up fits filter
        outputs that reach before it.
@@ -88,7 +92,9 @@ First review
      - The planned comparator fault could catch nothing.
      - moderate
      - The fault goes in the +0.2 V comparator.
-     - Pending: the fault entry comes with the model.
+     - The fault entry on row sndr_cal: the model's quantizer bench takes its comparator
+       wiring from the quantizer's netlist, and the fault drops the calibrated SNDR to
+       63.9 dB at fast (signoff sim of the patched tree, no mismatch).
 
 Second review
 -------------
@@ -241,3 +247,47 @@ Review of the first circuit
      - minor
      - Every figure in the README names the run that made it.
      - The README's results table.
+
+Review of the model and the calibration
+---------------------------------------
+
+The model with every block's own figures was run at tt, slow and fast with four mismatch
+seeds each before the calibration logic was settled. These findings changed the logic; the
+note on the calibration constants gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - g and the estimate's scale taken from the ideal loop differ from the loop with OTAs of
+       their real bandwidth (g of 0, 0.485, 0.867 against 0, 0.317, 0.953), so every estimate
+       and the correction miss by 4% to 10%, and the 2% case lost up to 2.8 dB.
+     - serious
+     - g and the scale come from the model's loop with the OTAs at their tt figures.
+     - ``tests/test_calibration.py`` (the RTL's constants equal the computed ones); bench
+       model (row cal_loss_2pct).
+   * - M2
+     - Errors measured against a spare that is itself off (4.1% in one 2% draw) change the
+       correction's gain, and the product with the uncorrected mismatch lost 3 dB.
+     - serious
+     - The correction takes the seven errors less their mean, so the spare's error stays a
+       gain error of the channel.
+     - Bench model (rows sndr_cal, cal_loss_2pct); bench logic bit for bit.
+   * - M3
+     - Ten taps of the real loop's g leave -38.5 dB of it in the band, which cost 1 dB with a
+       2% draw whose uncalibrated SNDR was 44 dB.
+     - moderate
+     - Sixteen taps.
+     - Bench model (row cal_loss_2pct).
+   * - M4
+     - The plan's band-pass from 450 kHz lets a 300 kHz tone into the estimate (2.3% spread
+       with first-order sections).
+     - moderate
+     - Two second-order sections, 600 kHz to 1.5 MHz.
+     - Bench logic, a tone near the band edge; the calibration arithmetic note.

@@ -14,7 +14,7 @@ xdota1 ota1 ota1 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 xdota2 ota2 ota2 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 rdac1 vrefp sum 19.69k                        $ both DACs' reference load
 rdac2 sum vrefn 19.69k
-xladder vrefp t11 t10 t09 t08 t07 vrefn 0 ladder
+@LADDER@
 
 * CLOCK through clkbuf, loaded by the eight data latch pairs
 vclk clksrc 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
@@ -60,14 +60,9 @@ xd5 vcm inp5 inn5 d5 win stair drive thr=0.2
 xd6 vcm inp6 inn6 d6 win stair drive thr=0.4
 xd7 vcm inp7 inn7 d7 win stair drive thr=0.6
 
-* COMPARATORS, threshold 0.2 (k - 4) V, each loaded by its latch pair
-x1 inp1 inn1 vrefn vrefp ck d1 qb1 ib1 vdda 0 comparator
-x2 inp2 inn2 t07 t11 ck d2 qb2 ib2 vdda 0 comparator
-x3 inp3 inn3 t08 t10 ck d3 qb3 ib3 vdda 0 comparator
-x4 inp4 inn4 t09 t09 ck d4 qb4 ib4 vdda 0 comparator
-x5 inp5 inn5 t10 t08 ck d5 qb5 ib5 vdda 0 comparator
-x6 inp6 inn6 t11 t07 ck d6 qb6 ib6 vdda 0 comparator
-x7 inp7 inn7 vrefp vrefn ck d7 qb7 ib7 vdda 0 comparator
+* COMPARATORS, each loaded by its latch pair
+* The ladder and the threshold inputs of each comparator are wired as in the quantizer's own netlist.
+@COMPARATORS@
 
 .save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3)
 + v(inp4) v(inn4) v(inp5) v(inn5) v(inp6) v(inn6) v(inp7) v(inn7) v(vrefp) v(vrefn) v(t07) v(t08) v(t09)

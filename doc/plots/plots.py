@@ -65,7 +65,7 @@ def plot_convergence(figures, path):
         values = [figures[f"residual_{tag}_frame{frame}_ppm"] for frame in frames]
         axes.semilogy(frames, values, "o-", label=f"{tag[0]}% mismatch")
     axes.set_xlabel("Frame (7 x 2^20 cycles)")
-    axes.set_ylabel("Largest stored error less true (ppm)")
+    axes.set_ylabel("Largest miss of a stored error (ppm)")
     axes.legend(fontsize=8)
     save(fig, path)
 

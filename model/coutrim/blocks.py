@@ -422,8 +422,8 @@ def measure_chain(workdir, common, parts, trim_code, noise_trim_code, supply):
 
 
 # QUANTIZER
-SEARCH_START = 0.032                          # V, first step of the search
-SEARCH_STEPS = 6                              # down to 1 mV
+SEARCH_START = 0.256                          # V, first step; reaches a comparator wired 0.4 V off
+SEARCH_STEPS = 9                              # down to 1 mV
 STAIR_UP = np.arange(-2.5, 2.6, 1.0) * 1e-3   # V about the value found, one level a clock edge
 STAIR_DOWN = np.arange(1.5, -2.6, -1.0) * 1e-3
 CLOCK_PERIOD = 48.828125e-9
@@ -500,9 +500,36 @@ def quantizer_figures(table, supply):
     return np.array(offsets), np.array(hysteresis)
 
 
+def quantizer_wiring(path=ROOT / "spice/quantizer.sp"):
+    """Ladder and comparator lines for the quantizer deck, with the quantizer's own wiring.
+
+    Each comparator k gets its own inputs (inpk, innk) and output dk; its threshold inputs and the
+    ladder's taps are those of the quantizer subcircuit.
+    """
+    text = Path(path).read_text()
+    body = re.search(r"^\.subckt quantizer .*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BlockError(f"{path}: no quantizer subcircuit")
+    ladder = re.findall(r"^Xladder\s+(.*)\s+ladder\s*$", body.group(0), re.M | re.I)
+    comparators = dict(re.findall(r"^X([1-7])\s+INP\s+INN\s+(\S+\s+\S+)\s+CK\s+D\1\s+QB\1\s+IB\1\s+VDDA\s+VSSA"
+                                  r"\s+comparator\s*$", body.group(0), re.M | re.I))
+    if len(ladder) != 1 or sorted(comparators) != [str(k) for k in range(1, 8)]:
+        raise BlockError(f"{path}: expected one ladder and comparators 1 to 7, found {len(ladder)} and "
+                         f"{sorted(comparators)}")
+
+    def net(name):
+        return "0" if name.upper() == "VSSA" else name.lower()
+
+    lines = [f"xladder {' '.join(net(name) for name in ladder[0].split())} ladder"]
+    comparator_lines = [f"x{k} inp{k} inn{k} {' '.join(net(n) for n in comparators[str(k)].split())} ck d{k} qb{k} "
+                        f"ib{k} vdda 0 comparator" for k in range(1, 8)]
+    return lines[0], "\n".join(comparator_lines)
+
+
 def measure_quantizer(workdir, common, supply):
+    ladder, comparators = quantizer_wiring()
     values = dict(common, SEARCH_STEPS=SEARCH_STEPS, SEARCH_START=f"{SEARCH_START:g}",
-                  STAIRCASE=staircase_pwl(), STOP=f"{stop_time():.6e}")
+                  STAIRCASE=staircase_pwl(), STOP=f"{stop_time():.6e}", LADDER=ladder, COMPARATORS=comparators)
     figures = run_deck(workdir, "quantizer", render((DECKS / "quantizer.sp").read_text(), values))
     taps = np.array([number(figures, "tap", "quantizer", index) for index in range(7)])
     if np.any(np.abs(taps - THRESHOLDS) > 0.25 * QUANTIZER_STEP):

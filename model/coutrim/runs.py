@@ -45,14 +45,19 @@ class Run:
         return codes, sel, swap, enable
 
     def calibrate(self, frames, true_errors=None):
-        """Whole frames of seven sets; returns the largest stored error less the true one, a frame."""
+        """Whole frames of seven sets; returns, a frame, the largest miss of a stored error.
+
+        The misses are taken less their mean, because the correction uses the errors less their
+        mean and a common miss is a gain error.
+        """
         residuals = []
         for _ in range(frames):
             for _ in range(UNITS):
                 codes, sel, swap, enable = self.chunk(self.set_cycles, True)
                 self.logic.update_code(codes, sel, swap, enable)
             if true_errors is not None:
-                residuals.append(float(np.max(np.abs(self.logic.errors_dac_units() - true_errors))))
+                miss = self.logic.errors_dac_units() - true_errors
+                residuals.append(float(np.max(np.abs(miss - miss.mean()))))
         return residuals
 
     def record(self, cycles, cal_en):

@@ -131,23 +131,24 @@ def _run(steps, inputs, slopes, trips, outer, inner, nonlinear, dynamic, current
         held[2] = z[1]
 
         # NEW CODE: SELECT, SWAP AND PARK
+        # The spare carries the data of unit sel and replaces it when SWAP is set.
         unit_sel = sel[n]
+        swapped_out = unit_sel if (unit_sel != 0 and swap[n] != 0) else -1
         toggles = 0
+        v_outer = 0.0
+        v_inner = 0.0
         for unit in range(1, 8):
             bit = decisions[unit - 1]
+            sign = 2.0 * bit - 1.0
             if bit != carried[unit]:
                 toggles += 1
             carried[unit] = bit
-            parked[unit] = 0
-        parked[0] = 1
+            v_inner += inner[unit - 1] * sign
+            if unit != swapped_out:
+                v_outer += outer[unit] * sign
         carried[0] = carried[unit_sel] if unit_sel else 0
-        if unit_sel and swap[n]:
-            parked[0] = 0
-            parked[unit_sel] = 1
-        v_outer = dac_value(outer, carried, parked)
-        v_inner = 0.0
-        for unit in range(7):
-            v_inner += inner[unit] * (2 * decisions[unit] - 1)
+        if swapped_out > 0:
+            v_outer += outer[0] * (2.0 * carried[0] - 1.0)
 
         # CHARGE OF THE EDGE, spread over the period that follows
         swapped = 0.0

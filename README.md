@@ -65,7 +65,7 @@ Figures marked pending or missed are listed with their reasons and attempts in `
 | CODE[6:0] | out | thermometer code as the DACs used it, from the latch pairs, changing on the falling edge |
 | VDDA, VSSA | supply | 1.62 V to 1.98 V |
 
-The calibration logic coutrim_cal (`rtl/coutrim_cal.sv`, on VDDD) takes CLK, RST_N, CAL_EN and CODE[6:0] on the rising edge and drives SEL, SWAP and Y_CAL[15:0]. It holds SWAP at 0 while SEL is 0 and steps SEL through units 1 to 7 every 2^20 cycles. Its correlator, error store and correction are not built yet, so Y_CAL is the uncorrected code.
+The calibration logic coutrim_cal (`rtl/coutrim_cal.sv`, on VDDD) takes CLK, RST_N, CAL_EN and CODE[6:0] on the rising edge and drives SEL, SWAP and Y_CAL[15:0] (signed, 12 fraction bits, in DAC units). It steps SEL through units 1 to 7 every 2^20 cycles and holds SWAP at 0 while SEL is 0. It correlates the band-passed code with the band-passed swap sign over each set, stores the seven errors with valid bits and averages them over frames, discards a set in which the code sat at full scale for four cycles, and corrects each word with the errors less their mean through the outer-DAC-to-code response g (16 taps). CAL_EN low drops the set in progress and keeps the stored errors. The arithmetic is in `doc/notes/calibration-arithmetic.md`.
 
 ## Set-up and use
 
@@ -85,6 +85,7 @@ make test         # builds everything and runs the tests
 | `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml` |
 | `make long-record` | runs the whole modulator over 2048 cycles at tt and slow and reports the SNDR by FFT |
 | `make psr-nodeset` | writes the supply-rejection benches' starting point (`benches/psr_nodeset.inc`) from the tt operating point |
+| `make datasheet` | runs the model and a supply-rejection sweep at tt and draws the datasheet's curves into `doc/plots/` |
 
 ## Layout of the repository
 
@@ -95,8 +96,9 @@ make test         # builds everything and runs the tests
 | `benches/` | ngspice decks and their post scripts |
 | `layout/` | Magic script of the drawn outer DAC core and the picture script |
 | `corners/` | configuration of the crossed corners, outside CI |
-| `rtl/`, `tb/` | calibration logic and its Icarus bench |
-| `model/coutrim/` | Python model: loop coefficients, discrete-time equivalent, ideal modulator, measurement, sequencer |
+| `rtl/`, `tb/` | calibration logic and its Icarus benches |
+| `flow/` | OpenROAD flow script of the calibration logic, its configuration and constraints |
+| `model/coutrim/` | Python model: loop coefficients, the loop with its blocks' errors (`circuit`, `simulate`), block simulations (`blocks`), the calibration logic's bit-true twin (`calibration`), model runs (`runs`), measurement |
 | `signoff/` | sign-off configurations (`coutrim.toml`, `dac_core.toml`), the locked limits and the pending list |
 | `tests/` | tests of the measurements and the model; `tests/faults/` holds the planted faults |
-| `doc/` | design review, run times, design notes |
+| `doc/` | datasheet and its curves, design review, run times, design notes |

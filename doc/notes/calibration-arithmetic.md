@@ -11,7 +11,7 @@ At each rising edge the logic takes the code of the cycle before, together with 
 - After the last code of a set, one serial shift-and-add multiplier scales the mean (17 cycles) and then weights the estimate into the store (17 cycles). The store is written 41 edges after the edge that takes the set's last code.
 - The first estimate of a unit is loaded and sets its valid bit. Later ones are averaged with a weight of 1/n up to n = 16 frames, from a 16-entry reciprocal table, and with 1/16 after that.
 - A set is discarded when the code sits at 0 or at 7 for 4 cycles in a row at any point of it. CAL_EN low sends SEL to 0, so the set in progress never completes and its sum is dropped. Valid bits and frame counts clear only at reset.
-- eps(n) sums +-error_j over the valid units that carry data (the parked unit and the spare give 0), and Y_CAL(n) = y(n) + (g * eps)(n). Because g_0 = 0, only eps of earlier cycles enter, and Y_CAL is registered on the edge that takes the code.
+- eps(n) sums +-error_j over the valid units that carry data (the parked unit and the spare give 0), less the mean of the seven stored errors times y(n), and Y_CAL(n) = y(n) + (g * eps)(n). The mean is taken with a constant 2^16/7 (9362) over the valid errors, invalid ones counting 0. Because g_0 = 0, only eps of earlier cycles enter, and Y_CAL is registered on the edge that takes the code.
 
 The first edge after reset takes no code, because CODE before it belongs to no cycle.
 
@@ -26,7 +26,8 @@ The first edge after reset takes no code, because CODE before it belongs to no c
 | Estimate | (mean x SCALE + 2^18) >> 19, saturated to 16 bits |
 | Stored error | 16 bits signed, 17 fraction bits of a DAC unit (range +-0.25) |
 | Averaging step | ((estimate - error) x 2^16/n + 2^15) >> 16 |
-| eps | rounded to 12 fraction bits, 14 bits signed |
+| Mean of the errors | (sum x 9362 + 2^15) >> 16, at the errors' 17 fraction bits |
+| eps | sum at 17 fraction bits in 21 bits, rounded to 12 fraction bits, 15 bits signed |
 | g taps | 10 fraction bits |
 | Y_CAL | 16 bits signed, 12 fraction bits, saturated |
 
@@ -49,7 +50,7 @@ The lower edge sits at 600 kHz rather than 450 kHz because a tone at 300 kHz oth
 
 For a white s, the mean product per unit of Delta/2 is kappa = sum over i of (h * g)(i + 2) h(i), with h the band-pass response as built and g the response from the outer DAC to the code. g is taken from the model's loop with OTA1 and OTA2 at their tt gain and gain-bandwidth under load (`circuit.outer_response`, OTA figures from the model's block simulations at tt), which gives kappa = 0.1633 and SCALE = 2^(17 + 1 + 19) / (kappa 2^(20 + 4)) = 50170.
 
-g starts 0, 0.312, 0.950, 0.169, -0.358, -0.231, 0.056, 0.125 and sums to 1 less the OTAs' finite gain. It peaks at two cycles, which is where the filtered s is taken. Ten taps at 10 fraction bits (0, 319, 973, 173, -367, -237, 57, 128, 31, -43) sum to 1.010 and differ from the full response by -38.5 dB at worst in the signal band, so the correction leaves about 1.2% of an error, far below the residual of the estimates.
+g starts 0, 0.312, 0.950, 0.169, -0.358, -0.231, 0.056, 0.125 and sums to 1 less the OTAs' finite gain. It peaks at two cycles, which is where the filtered s is taken. Sixteen taps are kept at 10 fraction bits (0, 319, 973, 173, -367, -237, 57, 128, 31, -43, -32, 5, 16, 5, -5, -4).
 
 The first version took g from the ideal loop (`loop.loop_polynomials`, 0, 0.485, 0.867, -0.129, ...). In the model with the blocks' own OTAs every estimate then came out 4% to 10% high and the correction missed by as much, so the 2% mismatch case lost 1.8 to 2.8 dB against the mismatch-free loop (see the model note).
 
