@@ -15,7 +15,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 WORK = ROOT / "build" / "flow"
 STAGE = Path("sky130hd") / "coutrim_cal" / "base"
 CORNERS = {"slow": "ss", "fast": "ff"}
-CORES = 2
+CORES = 4
 
 
 class ReportError(Exception):

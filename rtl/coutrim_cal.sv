@@ -206,6 +206,10 @@ module coutrim_cal #(
   logic signed [MEAN_BITS-1:0]  mean;
   logic signed [PROD_BITS-1:0]  rounded;
   logic signed [ERROR_BITS:0]   difference;
+  logic signed [ERROR_BITS-1:0] error_new;
+  logic signed [SUM_EPS_BITS-1:0] total_new;
+  logic signed [SUM_EPS_BITS+15:0] mean_product;
+  logic signed [SUM_EPS_BITS-1:0] error_mean;             // mean of the seven stored errors
 
   localparam logic signed [SUM_BITS-1:0] MEAN_HIGH = SUM_BITS'((64'sd1 <<< (MEAN_BITS - 1)) - 1);
   localparam logic signed [SUM_BITS-1:0] MEAN_LOW  = -SUM_BITS'(64'sd1 <<< (MEAN_BITS - 1));
@@ -240,6 +244,17 @@ module coutrim_cal #(
                      : (rounded < EST_LOW)  ? EST_LOW[ERROR_BITS-1:0] : rounded[ERROR_BITS-1:0];
   assign frames_next = (frames[unit_f] == 5'(MAX_FRAMES)) ? 5'(MAX_FRAMES) : frames[unit_f] + 5'd1;
   assign difference  = (ERROR_BITS + 1)'(estimate) - (ERROR_BITS + 1)'(error[unit_f]);
+  assign error_new   = !valid[unit_f] ? estimate_q
+                     : error[unit_f] + ERROR_BITS'((prod + (PROD_BITS'(1) <<< (RECIP_SHIFT - 1))) >>> RECIP_SHIFT);
+
+  // The mean is registered with the error it follows, so that it stays off the path from CODE.
+  always_comb begin
+    total_new = SUM_EPS_BITS'(error_new);
+    for (int unit = 1; unit <= 7; unit++)
+      if (unit != int'(unit_f) && valid[unit]) total_new = total_new + SUM_EPS_BITS'(error[unit]);
+  end
+
+  assign mean_product = (SUM_EPS_BITS+16)'(total_new) * (SUM_EPS_BITS+16)'(MEAN_RECIP);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -250,6 +265,7 @@ module coutrim_cal #(
       prod       <= '0;
       estimate_q <= '0;
       valid      <= '0;
+      error_mean <= '0;
       for (int unit = 1; unit <= 7; unit++) begin
         error[unit]  <= '0;
         frames[unit] <= '0;
@@ -269,15 +285,10 @@ module coutrim_cal #(
       prod       <= '0;
       step       <= step + 6'd1;
     end else if (step == 6'(STEP_WRITE)) begin
-      if (!valid[unit_f]) begin
-        error[unit_f]  <= estimate_q;
-        valid[unit_f]  <= 1'b1;
-        frames[unit_f] <= 5'd1;
-      end else begin
-        error[unit_f]  <= error[unit_f]
-                          + ERROR_BITS'((prod + (PROD_BITS'(1) <<< (RECIP_SHIFT - 1))) >>> RECIP_SHIFT);
-        frames[unit_f] <= frames_next;
-      end
+      error[unit_f]  <= error_new;
+      valid[unit_f]  <= 1'b1;
+      frames[unit_f] <= valid[unit_f] ? frames_next : 5'd1;
+      error_mean     <= SUM_EPS_BITS'((mean_product + ((SUM_EPS_BITS+16)'(1) <<< 15)) >>> 16);
       step <= '0;
     end else if (step != '0) begin
       if (mult_b[0]) prod <= prod + mult_a;
@@ -290,27 +301,21 @@ module coutrim_cal #(
   // CORRECTION
   // eps sums the stored errors of the units that carry data, less the mean of the seven, so that
   // the spare's own error stays a gain error of the channel; g_0 is 0, so only past eps enter.
-  logic signed [SUM_EPS_BITS-1:0] error_total;
-  logic signed [SUM_EPS_BITS+15:0] mean_product;
-  logic signed [SUM_EPS_BITS-1:0] error_mean;
   logic signed [SUM_EPS_BITS-1:0] eps_sum;
+  logic signed [SUM_EPS_BITS-1:0] mean_times [0:7];
   logic signed [EPS_BITS-1:0]     eps;
   logic signed [EPS_BITS-1:0]     eps_late [1:15];
   logic signed [FIR_BITS-1:0]     fir;
   logic signed [FIR_BITS-1:0]     corrected;
 
   // Conditional operators rather than if, so that an unknown valid bit reaches Y_CAL in simulation.
-  always_comb begin
-    error_total = '0;
-    for (int unit = 1; unit <= 7; unit++)
-      error_total = error_total + (valid[unit] ? SUM_EPS_BITS'(error[unit]) : SUM_EPS_BITS'(0));
-  end
-
-  assign mean_product = (SUM_EPS_BITS+16)'(error_total) * (SUM_EPS_BITS+16)'(MEAN_RECIP);
-  assign error_mean   = SUM_EPS_BITS'((mean_product + ((SUM_EPS_BITS+16)'(1) <<< 15)) >>> 16);
+  // The mean times each possible y comes from registers, so that CODE only selects it.
+  always_comb
+    for (int level = 0; level < 8; level++)
+      mean_times[level] = error_mean * SUM_EPS_BITS'(2 * level - 7);
 
   always_comb begin
-    eps_sum = -(error_mean * SUM_EPS_BITS'(y_code));
+    eps_sum = -mean_times[ones];
     for (int unit = 1; unit <= 7; unit++)
       eps_sum = eps_sum + ((valid[unit] && !(swap && sel == 3'(unit)))
                            ? (code[unit - 1] ? SUM_EPS_BITS'(error[unit]) : -SUM_EPS_BITS'(error[unit]))
