@@ -15,7 +15,8 @@ SDC = ROOT / "flow" / "constraint.sdc"
 WORK = ROOT / "build" / "flow"
 STAGE = Path("sky130hd") / "coutrim_cal" / "base"
 CORNERS = {"slow": "ss", "fast": "ff"}
-CORES = 4
+# The flow row comes last in the sign-off, after most simulations have ended, so it takes every core.
+CORES = 8
 
 
 class ReportError(Exception):

@@ -302,24 +302,24 @@ module coutrim_cal #(
   // eps sums the stored errors of the units that carry data, less the mean of the seven, so that
   // the spare's own error stays a gain error of the channel; g_0 is 0, so only past eps enter.
   logic signed [SUM_EPS_BITS-1:0] eps_sum;
-  logic signed [SUM_EPS_BITS-1:0] mean_times [0:7];
+  logic signed [SUM_EPS_BITS-1:0] centred [1:7];
   logic signed [EPS_BITS-1:0]     eps;
   logic signed [EPS_BITS-1:0]     eps_late [1:15];
   logic signed [FIR_BITS-1:0]     fir;
   logic signed [FIR_BITS-1:0]     corrected;
 
   // Conditional operators rather than if, so that an unknown valid bit reaches Y_CAL in simulation.
-  // The mean times each possible y comes from registers, so that CODE only selects it.
+  // Each unit's term, its error less the mean (or the mean alone where it carries no error), comes
+  // from registers, so that CODE only sets its sign.
   always_comb
-    for (int level = 0; level < 8; level++)
-      mean_times[level] = error_mean * SUM_EPS_BITS'(2 * level - 7);
+    for (int unit = 1; unit <= 7; unit++)
+      centred[unit] = ((valid[unit] && !(swap && sel == 3'(unit))) ? SUM_EPS_BITS'(error[unit]) : SUM_EPS_BITS'(0))
+                      - error_mean;
 
   always_comb begin
-    eps_sum = -mean_times[ones];
+    eps_sum = '0;
     for (int unit = 1; unit <= 7; unit++)
-      eps_sum = eps_sum + ((valid[unit] && !(swap && sel == 3'(unit)))
-                           ? (code[unit - 1] ? SUM_EPS_BITS'(error[unit]) : -SUM_EPS_BITS'(error[unit]))
-                           : SUM_EPS_BITS'(0));
+      eps_sum = eps_sum + (code[unit - 1] ? centred[unit] : -centred[unit]);
   end
 
   assign eps = EPS_BITS'((eps_sum + (SUM_EPS_BITS'(1) <<< (EPS_SHIFT - 1))) >>> EPS_SHIFT);

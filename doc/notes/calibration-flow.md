@@ -1,6 +1,6 @@
 # Calibration logic through the OpenROAD flow
 
-coutrim_cal goes through the kit's stock OpenROAD flow on sky130hd with `python3 flow/run.py`. The script builds in `build/flow/` (emptied first), reads `flow/config.mk` and `flow/constraint.sdc`, and uses two cores. After the flow it times the routed netlist once per corner in OpenSTA, with only that corner's Liberty loaded, the committed SDC and the flow's extracted SPEF. It prints five figures and exits non-zero when the flow fails or any report, count or slack is missing or unreadable.
+coutrim_cal goes through the kit's stock OpenROAD flow on sky130hd with `python3 flow/run.py`. The script builds in `build/flow/` (emptied first), reads `flow/config.mk` and `flow/constraint.sdc`, and uses eight cores, because the flow rows come last in a sign-off run, when most simulations have ended. After the flow it times the routed netlist once per corner in OpenSTA, with only that corner's Liberty loaded, the committed SDC and the flow's extracted SPEF. It prints five figures and exits non-zero when the flow fails or any report, count or slack is missing or unreadable.
 
 | figure | source |
 |---|---|
@@ -46,17 +46,16 @@ Synthesis maps to the typical view. The flow repairs both corners (CORNERS = slo
 
 ## Results
 
-The last run was on the whole calibration (band-pass correlator, error store and correction), on two cores, with other simulations running on the machine. Its timing step first stopped at the diode warning above, and the figures below come from the corrected step, run again on the same routed design.
+The whole calibration (band-pass correlator, error store and correction with sixteen taps) grew to about 10,600 cells after synthesis. Its first run with the correction's mean on the path from CODE missed setup at the slow corner by 0.40 ns: the path ran from CODE through the count of ones, a multiplier of the errors' mean by y and the sum of eps into the first register of the correction. The mean is now registered together with the error that it follows, which gave +0.14 ns, and the mean's product with each of the eight possible y is formed from that register, so that CODE only selects it. The figures below are from the run with the registered mean and before that last change (`python3 flow/run.py` at 23:58 to 00:16 UTC on 21 December 2026, four cores, with other simulations on the machine); the CI run of the submitted commit gives the figures of the final logic in the README.
 
 | item | value |
 |---|---|
-| cells | 9,083 without fill and taps (745 registers, 448 repair buffers, 175 clock buffers and inverters, 3 antenna diodes) |
-| cell area | 100,451 um^2, 45% of the core |
+| cells after synthesis | 10,589 |
 | violations | 0 |
-| setup_slow_ns | 4.8141 (recovery of RST_N) |
-| hold_slow_ns | 0.4863 |
-| setup_fast_ns | 13.3821 |
-| hold_fast_ns | 0.1090 |
-| run time | 42.8 min wall, 80.6 min of CPU |
+| setup_slow_ns | 0.141 |
+| hold_slow_ns | 0.473 |
+| setup_fast_ns | 12.262 |
+| hold_fast_ns | 0.106 |
+| run time | 17.7 min wall, 54 min of CPU |
 
-Detailed routing took 32 min of it (two passes, each starting with about 4 min of pin access) and global routing 6 min, of which 4.4 min was pin access. The timing of the two corners takes 15 s. An earlier run on the sequencer alone (214 cells) took 3.3 min, with every slack positive.
+Detailed routing takes most of the time, in two passes that each start with about 4.5 minutes of pin access, and global routing another 7 minutes, most of it its own pin access. A core utilization of 25% in place of 40% did not lower the router's first count of violations (about 2,600). The timing of the two corners takes 15 s. The earlier run on the sequencer alone (214 cells) took 3.3 min, with every slack positive.
