@@ -2,12 +2,11 @@ Run times
 =========
 
 We record the time of one run of each bench and the wall time of the whole CI run. The
-table gives, for the CI run of commit fd42d5d, the wall time of each run from the creation of
+table gives, for the CI run of commit 122a8cb, the wall time of each run from the creation of
 its deck to the last file it wrote, which bounds its CPU time from above (single-thread
 ngspice, 8 cores, 8 to 10 processes running). Where a bench was also timed alone or in a
 small batch, the user CPU seconds of ``/usr/bin/time`` around ``signoff sim`` are in the
-notes. CPU time on this machine grows with the load of the other cores: the same dac_select
-run took 133 s earlier in the work and 437 s beside four other runs. They are measured
+notes. CPU time on this machine grows with the load of the other cores. They are measured
 figures, not limits.
 
 .. list-table::
@@ -18,79 +17,82 @@ figures, not limits.
      - Runs in CI
      - Sum in CI (min)
      - Notes
+   * - agree_dc
+     - 419 to 486 s
+     - 15
+     - 112.4
+     - the whole modulator over 24 + 128 cycles at five DC inputs a corner, and the model
+       with the rc, ota, comparator and dac decks of its blocks (about 45 s of the run)
    * - modulator
-     - 998 to 1018 s
+     - 870 to 931 s
      - 3
-     - 50.4
-     - 352 cycles, 2.8 to 2.9 s a cycle of wall time in CI; with ``/usr/bin/time``, three
-       runs side by side with up to three other simulations took 769 to 774 s of CPU, 2.2 s a
-       cycle (device bypass and a 0.1 fC charge tolerance; before them 1376 to 1601 s, 3.9
-       to 4.5 s a cycle)
+     - 44.9
+     - 352 cycles, about 2.5 s a cycle of wall time in CI (2.2 s a cycle of CPU timed in a
+       small batch)
+   * - model
+     - 167 to 198 s
+     - 12, and 12 in the comparator fault
+     - 36.4
+     - the block decks printed 128 to 162 s of CPU and the model's loops 31 to 36 s
+       (``block_cpu_s``, ``model_cpu_s``, ngspice children included): 162 to 193 s in all,
+       against the 3 CPU-minutes aimed at; the slow corner's four runs took 183 to 193 s
    * - comparator
-     - 40 to 65 s
+     - 38 to 62 s
      - 33
-     - 29.2
-     - successive approximation on all seven comparators (first cut: 253 s)
-   * - ota1_loop
-     - 66 to 138 s
-     - 6
-     - 10.4
-     - three output levels, four loop operating points each
-   * - psr_codes
-     - 5 to 42 s
-     - 48
-     - 9.3
+     - 27.4
+     - successive approximation on all seven comparators
+   * - flow
+     - 1525 s
+     - 1
+     - 25.4 (on four cores)
+     - the stock OpenROAD flow of coutrim_cal, about 10,600 cells; detailed routing takes
+       most of it. The flow rows come last in a run, so the script now takes all eight
+       cores.
+   * - agree_sine
+     - 473 to 512 s
+     - 3
+     - 24.6
+     - as agree_dc, -3 dBFS at fs/256
+   * - psr_codes, psr
+     - 3 to 36 s
+     - 96
+     - 14.6
      - one operating point and one ``.ac`` a code from a stored starting point
-   * - psr
-     - 4 to 41 s
-     - 48
-     - 7.7
-     - as psr_codes, one code (before the stored starting point: 80 s to over 30 minutes a
-       run in a transient power-up)
-   * - ota2_loop
-     - 58 to 83 s
+   * - ota1_loop, ota2_loop
+     - 65 to 97 s
+     - 12
+     - 15.4
+     - three output levels, four loop operating points each
+   * - dac_dynamic, dac_select
+     - 69 to 99 s
      - 6
-     - 7.2
-     - as ota1_loop
-   * - dac_dynamic
-     - 91 to 105 s
-     - 3
-     - 5.0
-     - 23 periods of the real outer-DAC path on the drawn core
+     - 8.1
+     - the real outer-DAC path on the drawn core; every SEL and SWAP pair
    * - startup
-     - 36 to 63 s
+     - 38 to 63 s
      - 6
-     - 4.6
+     - 4.7
      - both integrators, quantizer and bias block, fast and slow ramps
-   * - dac_select
-     - 74 to 80 s
-     - 3
-     - 3.8
-     - every SEL and SWAP pair, two cycles each; 76 and 78 s of CPU at tt and slow beside
-       four other runs, with KLU, the node shunt, bypass and a 1 ns step cap (before: 133 to
-       437 s)
    * - dac_units
-     - 4 to 10 s
+     - 4 to 7 s
      - 30, and 30 in the fault
-     - 2.7
+     - 2.8
      - 30 mismatch samples at tt on the drawn core
-   * - ref_ripple, bias_loops, rc_trim
-     - 1 to 3 s
+   * - logic
+     - 20 s
+     - 1, and 1 in the fault
+     - 0.3
+     - Icarus against the model bit for bit, and the reset test
+   * - bias_loops, rc_trim, ref_ripple
+     - 1 to 2 s
      - 18
      - 0.5
      -
-   * - dac_core.toml
-     - 97 s wall in all
-     - 1
-     - about 2
-     - DRC, LVS, extraction with wire resistance, unit currents at three corners, two faults
 
-The runs of coutrim.toml add up to 131 minutes of wall time, an upper bound on their CPU. The
-three whole-modulator runs, about 17 minutes each in CI, still set the shortest possible CI
-wall time, and ota1_loop and dac_dynamic are the other benches over a minute a run. KLU was
-tried in ota1_loop (fast, -20 C) and failed it: KLU cannot hold the deck's ``.nodeset`` on nodes
-without a diagonal entry, and without the nodesets the loop's operating point was lost and the
-bench stopped with its loop gain never crossing 0 dB, so ota1_loop keeps the default solver.
+The runs of coutrim.toml in the CI run of 122a8cb add up to about 330 minutes of wall time,
+an upper bound on their CPU. The agreement runs and the model came first and filled the
+eight cores for about 20 minutes, the whole-modulator runs followed, and the flow ran last,
+mostly alone. The comparator fault reruns the twelve model runs two at a time.
 
 CI wall time
 ------------
@@ -141,13 +143,12 @@ finished after 60 minutes each, and four psr samples at fast, -20 C gave no figu
 minutes. Both causes were mended in c9721d1 (see the notes on the modulator's run time and
 on the supply-rejection operating point).
 
-What the next part adds
------------------------
+The CI run of commit 122a8cb, the first with the model, the agreement benches, the logic
+bench and the flow (``.ci/run`` on a clean clone with an empty HOME and a read-only copy of
+shared/ beside it, from 00:18 UTC on 21 December 2026), finished the runs of coutrim.toml
+after 3272 s (54.5 minutes) and failed them on two items: setup_slow (-0.366 ns, a path from
+CODE through the correction's count and mean) and the out_of_reach records of three project
+rows, which signoff reads as file names. It was stopped about 62 minutes in, during the
+comparator fault's reruns of the model. Its figures are those of the table above.
 
-The model (sndr_cal at four seeds and three corners, cal_loss_2pct, and the reruns of the
-comparator fault) must stay within 3 CPU-minutes a run, about 75 CPU-minutes in all. The
-agreement rows add 18 whole-modulator runs of about 160 cycles, about 110 to 140
-CPU-minutes at today's 2.2 to 2.9 s a cycle, and the flow a few minutes. With today's 131
-minutes that is about 320 to 350 CPU-minutes against about 360 that fit into 45 minutes on 8
-cores, so the budget holds only if the runs pack well; a shorter warm-up of the agreement
-runs or a cheaper whole-modulator transient is the first place to look.
+@CI2@

@@ -12,7 +12,7 @@ module coutrim_cal #(
 );
 
   // CONSTANTS
-  // Band-pass, scale and g taps come from calibration.constants() at the design gains.
+  // Band-pass, scale and g taps come from calibration.constants(), the loop with its OTAs at tt.
   localparam int FILTER_FRAC = 10;
   localparam int F1 = 13, Q1 = 40;           // 2nd-order Butterworth 600 kHz to 1.5 MHz, in 1/64
   localparam int F2 = 25, Q2 = 38;

@@ -15,11 +15,11 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, 19:20 to 19:40 UTC on 20 December 2026, SIGNOFF OPEN for coutrim and SIGNOFF PASS for dac_core); the CI run of e0c2432, which changed only the limit of the whole-modulator deck's start check, gave the same figures. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads.
+The figures below are from the CI run of commit 8b67759 (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, started 01:19 UTC on 21 December 2026); the CI run of 122a8cb just before it, which differs in the logic's path from CODE to its correction and in the flow's core count, gave the same figures for every row but the flow's. The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum, their sources and the curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads, and the model rows come from the Python model of errors and noise with its blocks simulated at the same corner.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 79.73 dB | 79.62 dB | 79.66 dB |
+| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 78.81 dB | 75.01 dB | 78.35 dB |
 | power | modulator.power_mw | 4 at tt | 2.02 mW | 1.61 mW | 2.65 mW |
 | swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | 0 | 0 |
 | pm_ota1, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg | 65.8, 71.4 | 73.0, 74.0 | 57.8, 68.3 |
@@ -39,16 +39,23 @@ The figures below are from the CI run of commit fd42d5d (`.ci/run` on a clean cl
 | select_decode | dac_select.errors | 0 | 0 | 0 | 0 |
 | comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 6.62 to 9.38 | | |
 | comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.65, 132 | 0.82, 163 | 0.56, 177 |
-| sndr_cal, cal_loss_2pct, agree_dc, agree_sine | model | 68 dB, 2 dB, 0.3 LSB | pending | | |
-| logic_bench, logic_reset, flow rows | logic | | pending | | |
+| sndr_cal | model.sndr_cal_db, 1% mismatch, worst of 4 seeds | 68 dB | 72.03 | 72.38 | 72.44 |
+| cal_loss_2pct | model.cal_loss_2pct_db, worst of 4 seeds | 2 dB | 0.92 | 0.84 | 1.06 |
+| agree_dc | agree_dc.code_diff_lsb, worst of 5 inputs | 0.3 LSB | 0.0078 | 0.0156 | 0.0156 |
+| agree_sine | agree_sine.code_diff_lsb | 0.3 LSB | 0.0312 | 0.0312 | 0.0312 |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | |
+| flow_violations | flow.violations | 0 | @FLOW_V@ | | |
+| setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | @FLOW_SLACK@ | | |
 
-On the same record the model's ideal loop gives 81.92 dB (`sndr_ideal_db`). The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.57 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
+The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.57 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.03 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 
 The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0078% at the worst corner (fast) against 0.1% (row unit_systematic) in the CI run of e0c2432, and a core area of 29,403 um². The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 
 ![Outer DAC core](doc/dac_core_layout.png)
 
 The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of the tree of 3417da8 on the drawn core with the default tolerances, 15:17 to 18:05 UTC on 20 December 2026, about 150 CPU-minutes a corner) give 72.48 dB at tt and 75.21 dB at slow, against 76.81 dB for the model's ideal loop on the same record; at tt OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output. The same tree with the present deck's bypass and charge tolerance (19:13 to 20:36 UTC, about 80 minutes a corner) gives 73.11 dB at tt and 72.38 dB at slow. The ideal loop's own 2048-cycle figure moves between 74.0 and 82.0 dB (standard deviation 1.3 to 1.8 dB) when its amplitude or offset is moved by a few ppm, so the pairs agree within that scatter at tt and differ by about 1.6 standard deviations at slow; one pair of runs shows no loss of accuracy and cannot exclude one of about 1 dB. `make long-record` has not been run on the layout with the wider channels.
+
+The model bench also prints the SNDR without mismatch (72.33 to 73.80 dB over the corners and seeds) and before calibration at 1% mismatch (48.91 to 64.33 dB), in the same CI run. The planted comparator fault (the +0.2 V comparator with its threshold inputs swapped, `tests/faults/comparator_swap.patch`) took the calibrated SNDR to 63.89 dB at fast in a `signoff sim` of the patched tree without kit mismatch, and the wrong LFSR tap (`tests/faults/lfsr_tap.patch`) fails the logic bench; both are `[[fault]]` entries of `signoff/coutrim.toml`.
 
 Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 

@@ -15,6 +15,6 @@ The bench takes about 16 s through signoff. Icarus takes about 6 s of it for the
 ## Problems met
 
 - **A 300 kHz tone leaked into the estimate.** Two first-order high-pass sections at 435 kHz and two low-pass sections at 940 kHz gave 0.04% at 80 kHz but 2.3% at 300 kHz (21 estimates each, in floating point), because the first-order skirts pass much of a tone just below the band. Two state-variable sections with Butterworth poles from 600 kHz to 1.5 MHz give 0.042% to 0.046% and 0.07% to 0.09% in the fixed-point logic.
-- **The g filter took most of the area.** Twelve taps at 12 bits on eps at 17 fraction bits came to 15100 cells in a generic Yosys synthesis, 6300 of them in the correction. eps is now rounded to 12 fraction bits (Y_CAL's) and g has ten taps at 10 bits, which leaves -59 dB of error in band. The whole block is now 12700 generic cells.
+- **The g filter took most of the area.** Twelve taps at 12 bits on eps at 17 fraction bits came to 15100 cells in a generic Yosys synthesis, 6300 of them in the correction. eps is now rounded to 12 fraction bits (Y_CAL's) and the taps are at 10 bits. The taps went from ten to sixteen later, when the model showed that the loop with real OTAs has a longer g (see the note on the calibration constants); the flow then synthesised about 10,600 cells of sky130_fd_sc_hd.
 - **An unreset valid bit did not reach the outputs.** With if statements around the eps terms, Icarus took an unknown valid bit as false, so the reset test read 0 unknown outputs with the valid bits' reset removed. The eps terms now use conditional operators, and the same removal gives 94112 unknown output bits.
 - **The ideal loop did not recover from 40 cycles over range.** With a -3 dBFS tone at 80 kHz, 40 cycles at 9 DAC units left the code swinging between 0 and 7 for the rest of the run (thousands of cycles). Ten such cycles pin the code for 49 cycles and the loop then recovers, so the over-range case uses ten. The loop's recovery from overload belongs to the modulator, not to this logic, and it is not covered here.

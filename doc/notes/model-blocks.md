@@ -10,7 +10,7 @@ The model of errors and noise takes its parameters from short simulations of the
 |---|---|---|
 | rc | rc.sp | one-point .ac at 1 MHz per candidate code |
 | ota, ota1_grid, noise | chain.sp (one run for any of the three) | .op and .ac, one DC sweep, .noise at 105 C |
-| comparator | quantizer.sp | one transient of 17 clock periods |
+| comparator | quantizer.sp | one transient of 20 clock periods |
 | dac | dac.sp | one DC sweep of 24 steps |
 | dynamic | dynamic.sp | one transient of 23 clock periods |
 
@@ -24,7 +24,7 @@ The rc deck runs whenever rc, ota, ota1_grid, noise or dynamic is asked for, bec
 - OTA1's static error is the differential summing-node voltage (S1P - S1N) against the differential output swing (X1P - X1N) and the differential pin current (P less N, out of the OTA). Bench-only current sources at OTA1's outputs hold the pin current at its set value whatever the load takes, so swing and current are set apart at DC. The grid is 7 swings from -0.6 to 0.6 V by 5 currents from -24 to 24 uA. `ota1_offset_v` is the fitted constant and `ota1_fit` holds a1, a2, a3, b1, b2, b3 and c of a1 v + a2 v^2 + a3 v^3 + b1 i + b2 i^2 + b3 i^3 + c v i, in V, A and their powers. With R2 as the only DC load, 1 / (a1 + b1 / R2) gives back `ota1_gain` within 0.3% at tt and slow and 0.8% at fast.
 - The noise run raises the servo inductors to 1 GH, so the servos are open from 1 kHz up, sets the bank to the code for 105 C, and overrides the header's temperature with `option temp = 105` inside the control block, for this analysis only. `.noise` from the differential input to OTA2's output (dec 10, 1 kHz to 400 kHz, default solver) gives the input-referred density, which is averaged over 1 kHz to 320 kHz. OTA2, R2 and the inner DAC are referred back through the first integrator by the same run. Each device's contribution is summed into the groups printed beside `noise_v2_hz`. The run is refused unless Rin's share lies within 0.7 to 1.4 of 2 x 4kTR for 31.4 kOhm at 105 C, which shows that the poly resistors make noise. This is an estimate from .noise of a clocked circuit, with the DACs at one held code.
 
-**comparator.** The bias block with its reference drivers, the ladder and the reference load of both DACs (two 19.69 kOhm resistors), the clock through clkbuf, and seven comparators each driven from its own input behind 1 kOhm per side, each loaded by its data latch pair. The eight park latch pairs are replaced by their clock pin capacitance (2.9 fF on CK, 2.6 fF on CKB each, small-signal at tt), because their switching added 60% to the run. A successive approximation like that of the comparator testbench (six steps from 32 mV) brings each input within 1 mV of its trip point. A common staircase then adds 1 mV steps from -2.5 to +2.5 mV and back to -2.5 mV. The rising trip point is the midpoint of the last low and first high input of the rising run and the falling trip point that of the falling run, so both have about 1 mV of resolution. `comparator_offset_v` is their mean less the ideal threshold (-0.6 to 0.6 V), so it includes the ladder's and references' gain error, and `comparator_hysteresis_v` is rising less falling. `comparator_offset_tap_v` is the same mean less the actual tap difference (`ladder_threshold_v`), the comparator's own offset, for a model that scales the thresholds by `ref_gain` itself. Note that with mismatch the reference gain error is large at the outer thresholds (a sample at tt read `ref_gain` 0.970, 18 mV at 0.6 V), so the model must use one of the two offsets and never add `ref_gain` to `comparator_offset_v`. The search ends on whole millivolts about the ideal threshold, so `comparator_offset_v` reads in steps of 1 mV. A comparator that does not trip exactly once on each run of the staircase stops the run.
+**comparator.** The bias block with its reference drivers, the ladder and the reference load of both DACs (two 19.69 kOhm resistors), the clock through clkbuf, and seven comparators each driven from its own input behind 1 kOhm per side, each loaded by its data latch pair. The ladder and the threshold inputs of each comparator are taken from the quantizer subcircuit of spice/quantizer.sp when the deck is written, so that a wiring fault there reaches the model. The eight park latch pairs are replaced by their clock pin capacitance (2.9 fF on CK, 2.6 fF on CKB each, small-signal at tt), because their switching added 60% to the run. A successive approximation (nine steps from 256 mV, which reaches a comparator wired to the threshold 0.4 V away) brings each input within 1 mV of its trip point. A common staircase then adds 1 mV steps from -2.5 to +2.5 mV and back to -2.5 mV. The rising trip point is the midpoint of the last low and first high input of the rising run and the falling trip point that of the falling run, so both have about 1 mV of resolution. `comparator_offset_v` is their mean less the ideal threshold (-0.6 to 0.6 V), so it includes the ladder's and references' gain error, and `comparator_hysteresis_v` is rising less falling. `comparator_offset_tap_v` is the same mean less the actual tap difference (`ladder_threshold_v`), the comparator's own offset, for a model that scales the thresholds by `ref_gain` itself. Note that with mismatch the reference gain error is large at the outer thresholds (a sample at tt read `ref_gain` 0.970, 18 mV at 0.6 V), so the model must use one of the two offsets and never add `ref_gain` to `comparator_offset_v`. The search ends on whole millivolts about the ideal threshold, so `comparator_offset_v` reads in steps of 1 mV. A comparator that does not trip exactly once on each run of the staircase stops the run.
 
 **dac.** The bias block with the ladder, both cores and the summing nodes held at the bias block's VCM by sources. One DC sweep sets the latch levels (behind 1 kOhm) step by step: outer unit k alone in use with its data low and high at steps 2k and 2k + 1, the others parked, then the inner units turned high one by one. The unit current is a quarter of the change of the differential output current, as in dac_units. `outer_unit_error` (units 0 to 7, the spare first) and `inner_unit_error` (units 1 to 7) are relative to their own means, and `ref_gain` is (VREFP - VREFN) / 0.6 V at the first step. Tolerances are tightened to reltol = 1e-6 for the sweep, because without mismatch the default tolerances left errors of 0.2%.
 

@@ -37,3 +37,9 @@ SNDR is the Hann-windowed FFT of the record in the 320 kHz band, the tone in thr
 - A DC input gives its mean code, and a reference 2% high reads the input 2% low.
 - Exact unit errors through the outer-DAC-to-code response g give the mismatch-free SNDR within 0.5 dB, while g doubled or with its sign swapped loses more than 3 dB.
 - A block figure that is missing, not finite or of the wrong shape stops the run.
+
+## Results
+
+In the CI run of 8b67759 (the same as that of 122a8cb for these rows) the calibrated SNDR at 1% mismatch was 72.03 to 73.76 dB over the twelve runs, the mismatch-free SNDR 72.33 to 73.80 dB and the 2% loss -0.27 to 1.06 dB. The ideal loop's long record gives 77.7 dB, so the blocks cost about 4 dB: the noise estimate alone limits the SNR to about 78.6 dB at -3 dBFS, and the OTAs' finite bandwidth changes the loop's response. The model's means of 128 cycles agree with the transistor modulator within 0.016 LSB at DC and 0.031 LSB on the sine.
+
+A model run took 162 to 193 s of CPU in that CI run, with every core busy, against the 3 minutes aimed at (row model_cpu of the pending list).

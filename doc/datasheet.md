@@ -1,0 +1,109 @@
+# Coutrim datasheet
+
+Coutrim is a second-order continuous-time delta-sigma modulator with a 3-bit flash quantizer and background calibration of its outer feedback DAC. It digitises the voltage and thermal telemetry channel of a processor die: a 320 kHz band at a 20.48 MHz clock (OSR 32), 1.6 Vppd full scale, in SKY130 with 1.8 V devices, from a 1.62 V to 1.98 V analog supply and -20 C to 105 C.
+
+```
+ VINP/VINN -Rin-+--[OTA1, C1 bank]--R2--+--[OTA2, Rz + C2 bank]--+--> 7 comparators (CLK rise)
+                |                       |                        |          |
+                +-- outer DAC (7 + spare)+-- inner DAC (7)        |   select/park, latch pairs (CLK fall)
+                       ^ data, park             ^ data                      |
+                       +------------------------+-------------------- CODE[6:0]
+ VREF --> bias --> VREFP, VREFN, VCM, bias currents       CODE --> coutrim_cal --> SEL, SWAP, Y_CAL
+```
+
+The loop filter is a chain of two active-RC integrators with feedback from both DACs. Both DACs are NRZ and change on the falling clock edge, half a period after the comparators decide, and a resistor in series with the second integrator's capacitor restores the noise transfer function (poles at 0.5 and plus or minus 1.3 rad). The outer DAC has eight resistive units, one of them a spare. Each cycle the calibration logic lets either the spare or the unit under calibration carry that unit's data, by a pseudo-random bit, and correlates the code with that bit to find the unit's error. It stores the seven errors and corrects every output word with them through the loop's own response from the outer DAC to the code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | in | analog input, 1.6 Vppd full scale around 0.9 V, driven through 50 Ohm or less per side |
+| VREF | in | 1.2 V reference from the die's bandgap |
+| VCM | out | 0.9 V common mode for the input driver |
+| CLK | in | 20.48 MHz, 50% duty; the comparators decide on the rising edge |
+| RC_TRIM[3:0] | in | integrator capacitor trim, levels on VDDA, chosen by the system from its RC measurement and updated every 30 C |
+| CODE[6:0] | out | thermometer code as the DACs used it, from the latch pairs, changing on the falling edge |
+| SEL[2:0], SWAP | in | unit under calibration (0 for none) and its swap bit, from coutrim_cal |
+| VDDA, VSSA | supply | analog supply |
+
+The calibration logic coutrim_cal runs on VDDD:
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK, RST_N | in | clock, and an asynchronous reset released on CLK |
+| CAL_EN | in | calibration enable; low keeps the stored errors and drops the set in progress |
+| CODE[6:0] | in | taken on the rising edge |
+| SEL[2:0], SWAP | out | launched on the rising edge, taken by the latch pairs on the falling edge |
+| Y_CAL[15:0] | out | corrected word, signed, 4 integer and 12 fraction bits, in DAC units (full scale +-7) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -20 | 27 | 105 | C |
+| Clock | | 20.48 | | MHz |
+| Input, differential | -0.8 | | 0.8 | V |
+| Stable input, -3 dBFS to -1 dBFS tone | | | -1 | dBFS |
+
+## Characteristics
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C). Min and max are the smallest and largest value over the three corners, and over their mismatch samples where the row has them; typ is tt. Figures come from the CI run of commit 8b67759 (started 01:19 UTC on 21 December 2026) unless the row names another run. The source says what was simulated: the model (the Python model of errors and noise with its block figures simulated at the same corner), the schematic (transistors of every block, with estimated wire loads), or extracted (the drawn outer DAC core from Magic's extraction with wire capacitance, the rest schematic).
+
+| Parameter | Min | Typ | Max | Unit | Source | Conditions |
+|---|---|---|---|---|---|---|
+| Calibrated SNDR, 1% unit mismatch | 72.03 | 72.92 | 73.76 | dB | model | -3 dBFS at 80.3 kHz, 320 kHz band, eight frames, noise from .noise at 105 C, 4 seeds a corner; typ is the mean at tt |
+| Mismatch-free less calibrated SNDR, 2% mismatch | -0.27 | 0.32 | 1.06 | dB | model | as above |
+| SNDR without mismatch | 72.33 | 73.36 | 73.80 | dB | model | as above, calibration off |
+| SNDR before calibration, 1% mismatch | 48.91 | 54.24 | 64.33 | dB | model | as above, calibration off |
+| Largest miss of a stored error after eight frames, 1% mismatch | 168 | 354 | 452 | ppm of a unit | model | errors less their mean |
+| Short-record SNDR | 75.01 | 78.81 | 78.81 | dB | extracted | whole modulator, -3 dBFS at fs/256, 256 cycles, sinc3 of 32 and a sine fit |
+| Analog supply power |  | 2.02 |  | mW | extracted | tt, running at -3 dBFS |
+| Supply rejection at 300 kHz, 4 units high | 62.57 | 69.98 | 81.20 | dB | extracted | input-referred, 8 mismatch samples at -20 C and 105 C; min is the worst sample |
+| Supply rejection at 300 kHz, 6 or 1 units high | 52.53 |  |  | dB | extracted | as above |
+| Phase margin, OTA1 loop | 57.8 | 66.2 | 74.9 | deg | extracted | in the first integrator with its loads, -20 C and 105 C, 0 and +-0.6 V out |
+| Phase margin, OTA2 loop | 68.4 | 75.2 | 80.9 | deg | schematic | in the second integrator with its loads |
+| Phase margin, CMFB loops | 68.3 |  |  | deg | extracted | both integrators |
+| Spread of the eight outer unit currents, one sample each | 0.051 | 0.092 | 0.133 | % | extracted | 30 mismatch samples at tt |
+| Comparator offset, sigma of 30 samples | 6.6 |  | 9.4 | mV | schematic | each of the seven comparators, tt |
+| Model against transistors, DC mean code |  |  | 0.0156 | LSB | model and extracted | 128 cycles at five DC inputs, worst |
+| Model against transistors, sine block means |  |  | 0.0312 | LSB | model and extracted | four 32-cycle blocks of -3 dBFS at fs/256 |
+| Input-referred noise density (estimate) | 6.18e-15 | 6.93e-15 | 7.67e-15 | V^2/Hz | schematic, .noise | front end at 105 C at each corner's process and supply, 1 kHz to 320 kHz |
+
+The thermal noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the front end's input-referred density comes from .noise at 105 C with the DACs at a held code (6.9e-15 V^2/Hz at tt, averaged over 1 kHz to 320 kHz) and enters the model as seeded white noise. At -3 dBFS that alone would limit the SNR to 78.6 dB.
+
+## Calibration
+
+Each frame takes the seven units in turn for 2^20 cycles each (0.36 s at 20.48 MHz). The first estimate of a unit is loaded, later ones are averaged with equal weights up to sixteen frames and with a weight of 1/16 after that. A set in which the code sat at full scale for four cycles is discarded. The correction uses the seven errors less their mean, so the spare's own error is a gain error of the channel, and sixteen taps of the loop's outer-DAC-to-code response.
+
+With a -3 dBFS tone the largest miss of a stored error, taken less the mean of the misses, is 160 to 450 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run, and the calibrated SNDR is within 1.1 dB of the mismatch-free loop at 2% mismatch. The model's record is taken while the calibration goes on. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep).
+
+![Largest miss of a stored error against frames](plots/convergence.png)
+
+![Output spectrum before and after calibration](plots/spectrum.png)
+
+## Signal range
+
+SNDR against input level, with 1% mismatch calibrated at -3 dBFS and the errors then held (model, tt, `make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep). The loop is stable up to -1 dBFS (75.9 dB) and overloads at full scale (56.7 dB at 0 dBFS).
+
+![SNDR against input level](plots/sndr_amplitude.png)
+
+![Noise transfer function](plots/ntf.png)
+
+## Supply rejection
+
+The loop filter's input-referred rejection of VDDA is measured by .ac with the codes held, a bench-only 1 kH inductor across each integrator capacitor to set DC, fixed-seed mismatch and the extracted DAC. The table gives 300 kHz; the curve is one nominal run at tt, four units high and three low (`make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep).
+
+![Supply rejection against frequency](plots/psr.png)
+
+## Power
+
+The analog supply power of the running modulator at -3 dBFS, from the whole-modulator transient, is in the table. The calibration logic (coutrim_cal, about @CELLS@ cells of sky130_fd_sc_hd) is not included.
+
+## Layout
+
+The outer DAC core (eight units of res_high_po with their switches, common centroid) is drawn in Magic, passes DRC and LVS, and is simulated as extracted in every bench that holds it. The rest of the modulator is schematic.
+
+![Outer DAC core](dac_core_layout.png)
+
+The curves are made by `make datasheet` (`doc/plots/plots.py`), from a model run and a supply-rejection sweep at tt; the layout picture by `make layout-png`.
