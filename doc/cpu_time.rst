@@ -151,4 +151,16 @@ CODE through the correction's count and mean) and the out_of_reach records of th
 rows, which signoff reads as file names. It was stopped about 62 minutes in, during the
 comparator fault's reruns of the model. Its figures are those of the table above.
 
-@CI2@
+The CI run of commit 8b67759, which differs from 122a8cb in the logic's path from CODE to
+its correction, the flow's eight cores and the removal of those records (``.ci/run`` on a
+clean clone with an empty HOME and a read-only copy of shared/ beside it, from 01:19 UTC on
+21 December 2026), finished the runs of coutrim.toml after 2999 s (50.0 minutes) with the
+verdict OPEN for that part: 37 of 41 items passed and the four that failed are the pending
+rows trim_residual, dac_transition, dac_reference_activity and dac_swap_charge. Its 370
+figures equal those of 122a8cb but for the four slacks of the flow, which now pass (3.958,
+0.511, 13.117 and 0.120 ns). The flow took 1302 s in it, with 11,155 cells after synthesis.
+The planted faults and dac_core.toml were still running when this was written, so the
+verdict of the whole run and its wall time are not recorded here. From the faults' share in
+the run of 122a8cb (the comparator fault reruns the twelve model runs two at a time, about
+18 minutes) the whole run is expected near 70 minutes, over the 60 minutes aimed at. The
+commit after it changes documents and one comment of the RTL.

@@ -44,8 +44,8 @@ The figures below are from the CI run of commit 8b67759 (`.ci/run` on a clean cl
 | agree_dc | agree_dc.code_diff_lsb, worst of 5 inputs | 0.3 LSB | 0.0078 | 0.0156 | 0.0156 |
 | agree_sine | agree_sine.code_diff_lsb | 0.3 LSB | 0.0312 | 0.0312 | 0.0312 |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | |
-| flow_violations | flow.violations | 0 | @FLOW_V@ | | |
-| setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | @FLOW_SLACK@ | | |
+| flow_violations | flow.violations | 0 | 0 | | |
+| setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | 3.958, 0.511, 13.117, 0.120 | | |
 
 The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.57 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.03 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 

@@ -98,7 +98,7 @@ The loop filter's input-referred rejection of VDDA is measured by .ac with the c
 
 ## Power
 
-The analog supply power of the running modulator at -3 dBFS, from the whole-modulator transient, is in the table. The calibration logic (coutrim_cal, about @CELLS@ cells of sky130_fd_sc_hd) is not included.
+The analog supply power of the running modulator at -3 dBFS, from the whole-modulator transient, is in the table. The calibration logic (coutrim_cal, about 11,200 cells of sky130_fd_sc_hd) is not included.
 
 ## Layout
 
