@@ -159,8 +159,8 @@ verdict OPEN for that part: 37 of 41 items passed and the four that failed are t
 rows trim_residual, dac_transition, dac_reference_activity and dac_swap_charge. Its 370
 figures equal those of 122a8cb but for the four slacks of the flow, which now pass (3.958,
 0.511, 13.117 and 0.120 ns). The flow took 1302 s in it, with 11,155 cells after synthesis.
-The planted faults and dac_core.toml were still running when this was written, so the
-verdict of the whole run and its wall time are not recorded here. From the faults' share in
-the run of 122a8cb (the comparator fault reruns the twelve model runs two at a time, about
-18 minutes) the whole run is expected near 70 minutes, over the 60 minutes aimed at. The
-commit after it changes documents and one comment of the RTL.
+The whole run passed (SIGNOFF OPEN for coutrim with the three planted faults caught in
+1127 s, SIGNOFF PASS for dac_core) in 4237 s (70.6 minutes) of wall time, 01:19 to 02:30 UTC,
+with nothing else running; ``/usr/bin/time`` counted 24551 s of user and 358 s of system CPU
+time (415 CPU-minutes), over the 60 minutes aimed at (pending row ci_wall_time). The commits
+after it change documents, pending rows and one comment of the RTL.
