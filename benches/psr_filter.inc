@@ -8,10 +8,10 @@
 VDDA vdda 0 dc {vdd} ac {vdd_ac}
 VBG vbg 0 1.2
 RBG vbg vref 1k                               $ bandgap output impedance
-VINP inp_dc 0 0.9
-VINN inn_dc 0 0.9
-EINP inp_src inp_dc notch 0 0.5
-EINN inn_src inn_dc notch 0 -0.5
+* The input driver is centred on the VCM pin, as the datasheet tells its user, so the input's
+* common mode carries whatever the pin carries at 300 kHz.
+EINP inp_src vcm notch 0 0.5
+EINN inn_src vcm notch 0 -0.5
 
 * INPUT TONE
 * The input tone drives the sources above through a bench-only series LC notch tuned to
@@ -23,7 +23,7 @@ LNOTCH notch tank 1
 CNOTCH tank 0 {1 / (39.47841760435743 * 300k * 300k)}     $ 4 pi^2 written out
 RINP inp_src vinp 50
 RINN inn_src vinn 50
-CVCM vcm 0 2p                                 $ input driver's sense input and wire
+CVCM vcm 0 50p                                $ the pin's design load
 
 * BLOCKS
 .include spice/bias.sp
