@@ -90,4 +90,9 @@ XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 .ic v(xdut.xodac.xpark6.m1) = 0 v(xdut.xodac.xpark7.m1) = 0
 .ic v(xdut.xquant.qb1) = 0 v(xdut.xquant.qb2) = 0 v(xdut.xquant.qb3) = 0
 .ic v(xdut.d4) = 0 v(xdut.d5) = 0 v(xdut.d6) = 0 v(xdut.d7) = 0
+* The VCM pin, the tap and the pin buffer's inner nodes start near their operating point. With
+* the buffer's NMOS output stage, bypass let the search at tt end in a dead state like these
+* (0.40 A from VDDA, the pin at 0.18 V); with these levels it finds the live state at every corner.
+.nodeset v(vcm) = 0.9 v(xdut.cm) = 0.9
+.nodeset v(xdut.xbias.xvcm.tail) = 1.15 v(xdut.xbias.xvcm.d1) = 0.52 v(xdut.xbias.xvcm.y) = 0.52
 
