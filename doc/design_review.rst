@@ -314,7 +314,7 @@ whole-modulator run at slow.
        and comparators 1 and 7, whose 0.6 V pair sits on a starved tail, then trip 16 mV
        and -38 mV off at slow with no mismatch.
      - serious
-     - The VCM pin is driven by a two-stage follower (vcm_buffer, 26.5 uA) of the tap CM,
+     - The VCM pin is driven by a two-stage follower (vcm_buffer, 20.5 uA) of the tap CM,
        the midpoint of VREFP and VREFN in bias_divider, which has the ladder's ratio between
        the same rails and carries no load but the buffer's and both CMFB inputs' gates.
        Every comparator has wider pairs (W = 24 um) and longer, wider tails (W = 64 um,
@@ -356,6 +356,12 @@ whole-modulator run at slow.
        pm_ota1_margin at 60 degrees.
      - Bench ota1_loop, rows pm_ota1 and pm_ota1_margin at every corner and temperature
        end; on the extracted cell once OTA1 is drawn.
+   * - G6
+     - With the input driver on the VCM pin, psr read 45.4 dB, because the buffer's PMOS
+       output passed VDDA to the pin.
+     - serious
+     - An NMOS output stage on VSSA (pin at -56.7 dB of VDDA).
+     - psr and psr_codes, driver on the pin.
 
 Review of the next step's plan
 ------------------------------

@@ -28,9 +28,9 @@ The figures below are from the CI run of commit f42bb3b (`.ci/run` on a clean cl
 | startup | startup.settle_us | 20 us | 12.29 | 17.17 | 9.18 |
 | startup_final | startup.final_dev_pct | 2% | 0.67 | 0.49 | 1.03 |
 | dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.051 to 0.133 |  |  |
-| psr | psr.psr_db, worst of 8 samples | 50 dB | 65.5 | 62.4 | 68.2 |
-| psr_six_high | psr_codes.psr_6h_db, worst of 8 samples | 50 dB | 56.0 | 52.5 | 58.6 |
-| psr_one_high | psr_codes.psr_1h_db, worst of 8 samples | 50 dB | 56.0 | 52.5 | 58.5 |
+| psr | psr.psr_db, worst of 8 samples, input driver centred on the VCM pin | 50 dB | 67.4 | 63.7 | 69.8 |
+| psr_six_high | psr_codes.psr_6h_db, as psr | 50 dB | 56.5 | 52.7 | 58.9 |
+| psr_one_high | psr_codes.psr_1h_db, as psr | 50 dB | 56.0 | 52.5 | 58.4 |
 | reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.8 | -59.8 |
 | trim_residual | rc_trim.residual_pct, code held from 27 C | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
 | dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1607 (missed) | 2414 (missed) | 920 |
@@ -50,7 +50,7 @@ The figures below are from the CI run of commit f42bb3b (`.ci/run` on a clean cl
 | flow_violations | flow.violations | 0 | 0 |  |  |
 | setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | 5.171, 0.513, 13.792, 0.124 |  |  |
 
-The psr rows also pass their stretch bar of 60 dB (psr_stretch, 62.41 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.27 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
+The psr rows also pass their stretch bar of 60 dB (psr_stretch, 63.70 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.27 dB at worst). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 
 The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0078% at the worst corner (fast) against 0.1% (row unit_systematic) in the CI run of e0c2432, and a core area of 29,403 um². The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 
@@ -60,7 +60,7 @@ The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 
 
 The model bench also prints the SNDR without mismatch (72.63 to 74.29 dB over the corners and seeds) and before calibration at 1% mismatch (48.77 to 61.67 dB), in the same CI run. Four planted faults are `[[fault]]` entries of `signoff/coutrim.toml`, and the CI run caught all four: the +0.2 V comparator with its threshold inputs swapped (`tests/faults/comparator_swap.patch`) must fail sndr_cal (63.74 to 64.73 dB at fast in a `signoff sim` of a patched copy of the tree with its four samples), OTA1's Miller capacitors tied to the first-stage outputs, which shorts the nulling resistors (`tests/faults/ota1_rz_short.patch`), must fail pm_ota1 (36.4 to 50.3 degrees at -20 C in scratch runs of the loop deck), the 10% long unit resistor must fail dac_spread, and the wrong LFSR tap (`tests/faults/lfsr_tap.patch`) must fail the logic bench.
 
-Both OTAs regulate their output common mode to the unloaded tap CM, so the VCM pin can be loaded by the input driver. In the same CI run its output resistance at DC is 68.6 to 110.3 Ohm (vcm_load.zout_ohm), and 2 uA drawn or sunk at the pin moves no comparator trip point by more than 1e-8 mV. A closed-loop .ac of the bias block, run outside the sign-off on the working tree before the VCM commit, read 3.5 to 4.0 kOhm at 300 kHz with no load capacitance and 4.3 to 5.2 kOhm with 50 pF. The pin is designed for 2 uA either way and 0 to 50 pF; the buffer keeps 64.5 degrees of margin at 50 pF at worst (bias_loops, fast). OTA1's nulling resistor is now 3.5 kOhm, which brings its loop to 67.9 degrees at worst on the schematic, against the 60 degrees that the project row pm_ota1_margin keeps for the drawn cell.
+Both OTAs regulate their output common mode to the unloaded tap CM, so the VCM pin can be loaded by the input driver. The pin's buffer has an NMOS output stage on VSSA, so VDDA reaches the pin only through its output conductance. In `signoff sim` runs of commit 781aa1f its output resistance at DC is 130 to 200 Ohm (vcm_load.zout_ohm), 2 uA drawn or sunk at the pin moves no comparator trip point by more than 1e-8 mV, and the buffer keeps 73.1 degrees of margin at 50 pF at worst (bias_loops, fast, 105 C). A closed-loop .ac of the bias block on the same tree, outside the sign-off, reads 0.9 to 2.8 kOhm at 300 kHz with 0 to 50 pF on the pin, and -56.7 dB from VDDA to the pin at worst. The pin is designed for 2 uA either way and 0 to 50 pF. The supply-rejection rows above are measured with the input driver centred on the pin (its DC sources follow the pin, which carries 50 pF); they come from `signoff sim` runs of commit 781aa1f (psr and psr_codes, 8 samples at -20 C and 105 C at each corner), and the same runs with the input held on ideal 0.9 V sources differ by at most 0.1 dB. OTA1's nulling resistor is now 3.5 kOhm, which brings its loop to 67.9 degrees at worst on the schematic, against the 60 degrees that the project row pm_ota1_margin keeps for the drawn cell.
 
 The calibration logic synthesises to 5,916 sky130_fd_sc_hd cells, down from 11,155, with the same SEL, SWAP and Y_CAL on every case of the logic bench. In the same CI run the flow gave 84,624 um² of cells in a 195,600 um² core and 2.00 mW at 20.48 MHz (report_power at the typical corner, every net toggling on 0.11 of the cycles, the mean of a zero-delay simulation of the logic bench), and took 15.5 minutes on eight cores shared with the project benches.
 

@@ -58,17 +58,18 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fas
 | SNDR before calibration, 1% mismatch | 48.77 | 54.36 | 61.67 | dB | model | as above, calibration off |
 | Largest miss of a stored error after eight frames, 1% mismatch | 208 | 376 | 635 | ppm of a unit | model | errors less their mean |
 | Short-record SNDR | 75.11 | 76.48 | 76.95 | dB | extracted | whole modulator, -3 dBFS at fs/256, 256 cycles, sinc3 of 32 and a sine fit |
-| Analog supply power |  | 2.07 |  | mW | extracted | tt, running at -3 dBFS, VCM pin unloaded |
+| Analog supply power |  | 2.06 |  | mW | extracted | tt, running at -3 dBFS, VCM pin unloaded; `signoff sim` of modulator on commit 7970a2d |
 | Calibration logic power |  | 2.00 |  | mW | flow | coutrim_cal at 20.48 MHz on VDDD, typical Liberty, every net toggling on 0.11 of the cycles |
 | Calibration logic area |  | 0.085 |  | mm² | flow | 5,916 sky130_fd_sc_hd cells; 0.196 mm² of core at 40% utilisation |
-| Supply rejection at 300 kHz, 4 units high | 62.41 | 69.70 | 82.65 | dB | extracted | input-referred, 8 mismatch samples at -20 C and 105 C; min is the worst sample |
-| Supply rejection at 300 kHz, 6 or 1 units high | 52.49 |  |  | dB | extracted | as above |
+| Supply rejection at 300 kHz, 4 units high | 63.70 | 71.01 | 79.27 | dB | extracted | input-referred, input driver centred on the VCM pin with 50 pF on it, 8 mismatch samples at -20 C and 105 C; min is the worst sample, typ the mean at tt; `signoff sim` runs of commit 781aa1f |
+| Supply rejection at 300 kHz, 6 or 1 units high | 52.49 | 58.08 |  | dB | extracted | as above |
 | Phase margin, OTA1 loop | 67.9 | 76.2 | 88.3 | deg | extracted | in the first integrator with its loads, -20 C and 105 C, 0 and +-0.6 V out |
 | Phase margin, OTA2 loop | 64.2 | 71.5 | 77.7 | deg | schematic | in the second integrator with its loads |
 | Phase margin, CMFB loops | 72.9 |  |  | deg | extracted | both integrators |
-| Phase margin, VCM buffer | 64.5 |  |  | deg | schematic | 50 pF and 2 uA either way on the pin (within pm_bias, whose worst loop is 61.0 degrees) |
-| VCM output resistance, DC | 68.6 | 71.2 | 110.3 | Ohm | schematic | 2 uA drawn and sunk at the pin |
-| VCM output impedance at 300 kHz | 3.5 | 3.7 | 5.2 | kOhm | schematic | 0 to 50 pF on the pin; closed-loop .ac of the bias block outside the sign-off, on the working tree before commit a6c0564 |
+| Phase margin, VCM buffer | 73.1 | 74.8 |  | deg | schematic | 50 pF and 2 uA either way on the pin, -20 C and 105 C (within pm_bias, whose worst loop is 61.0 degrees); `signoff sim` runs of commit 781aa1f |
+| VCM output resistance, DC | 130 | 153 | 200 | Ohm | schematic | 2 uA drawn and sunk at the pin; `signoff sim` runs of commit 781aa1f |
+| VCM output impedance at 300 kHz | 0.9 | 1.6 | 2.8 | kOhm | schematic | 0 to 50 pF on the pin, -20 C and 105 C, typ at 27 C with 50 pF; closed-loop .ac of the bias block outside the sign-off, on the tree of commit 781aa1f |
+| VDDA to VCM pin at 300 kHz |  | -63.2 | -56.7 | dB | schematic | 50 pF and 0 or 2 uA either way on the pin, -20 C and 105 C, typ at 27 C; closed-loop .ac as above |
 | Spread of the eight outer unit currents, one sample each | 0.051 | 0.092 | 0.133 | % | extracted | 30 mismatch samples at tt |
 | Comparator offset, sigma of 30 samples | 3.5 |  | 4.9 | mV | schematic | each of the seven comparators, tt |
 | Comparator trip offset, input common mode 50 mV off the ladder's | 4.5 | 5.8 | 7.8 | mV | schematic | worst of the seven comparators, no mismatch |
@@ -98,13 +99,13 @@ SNDR against input level, with 1% mismatch calibrated at -3 dBFS and the errors 
 
 ## Supply rejection
 
-The loop filter's input-referred rejection of VDDA is measured by .ac with the codes held, a bench-only 1 kH inductor across each integrator capacitor to set DC, fixed-seed mismatch and the extracted DAC. The table gives 300 kHz; the curve is one nominal run at tt, four units high and three low (`make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep).
+The loop filter's input-referred rejection of VDDA is measured by .ac with the codes held, a bench-only 1 kH inductor across each integrator capacitor to set DC, fixed-seed mismatch and the extracted DAC. The input driver is centred on the VCM pin: its common-mode input is the pin, which carries 50 pF, so whatever the pin carries at the supply frequency reaches the input. The table gives 300 kHz; the curve is one nominal run at tt, four units high and three low (the psr_sweep bench of `make datasheet`, run alone on the tree of commit 781aa1f at 19:04 UTC on 21 December 2026, and `plot_psr` of `doc/plots/plots.py`).
 
 ![Supply rejection against frequency](plots/psr.png)
 
 ## Power
 
-The analog supply power of the running modulator at -3 dBFS, from the whole-modulator transient, is in the table; it includes the VCM buffer (26.5 uA) with the pin unloaded. The calibration logic (coutrim_cal) runs on VDDD. Its power comes from OpenROAD's report_power on the routed design at the typical corner, with every net given an activity of 0.11 toggles a cycle, the mean over all nets in a zero-delay simulation of the logic bench; activity propagated from the ports alone gave an unphysical 115 mW, because it adds up the toggle densities along every carry chain.
+The analog supply power of the running modulator at -3 dBFS, from the whole-modulator transient, is in the table; it includes the VCM buffer (20.5 uA) with the pin unloaded. The calibration logic (coutrim_cal) runs on VDDD. Its power comes from OpenROAD's report_power on the routed design at the typical corner, with every net given an activity of 0.11 toggles a cycle, the mean over all nets in a zero-delay simulation of the logic bench; activity propagated from the ports alone gave an unphysical 115 mW, because it adds up the toggle densities along every carry chain.
 
 ## Layout
 

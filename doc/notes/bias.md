@@ -27,10 +27,12 @@ The currents follow 1/R of res_high_po. They fall about 7% from -20 C to 105 C a
 
 ## Results
 
+The table comes from `signoff sim` runs of commit 781aa1f.
+
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | pm_min_deg, -20 C / 105 C | 63.1 / 62.3 | 64.9 / 63.9 | 61.3 / 61.0 | bias_loops |
-| settle_us, -20 C / 105 C | 11.6 / 12.3 | 17.2 / 15.8 | 9.0 / 9.2 | startup |
+| settle_us, -20 C / 105 C | 11.8 / 12.5 | 17.2 / 17.5 | 9.3 / 9.3 | startup |
 | final_dev_pct, -20 C / 105 C | 0.43 / 0.67 | 0.49 / 0.44 | 0.56 / 1.03 | startup |
 
 The startup bench powers up the integrators, the quantizer and the VCM pin (50 pF and 450 kOhm, with the input driver centred on it) with the bias block (`signoff sim signoff/coutrim.toml startup --corner C`). The last figure to settle at slow, -20 C is OTA2's supply current, at 18.1 us after the start of the 1 us ramp.

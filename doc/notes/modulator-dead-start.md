@@ -11,3 +11,9 @@ The operating point search converged to the dead state that device bypass had fo
 ## Fix
 
 The whole-modulator testbench (`benches/modulator_bench.inc`, shared by the modulator, long-record and agreement decks) sets CK to 0 and CKB to VDDA as initial conditions, the levels of the live state for a low clock (2.3 uV and 1.8 V at tt). With them the search at fast found the live state with bypass on: 9.64 mA from VDDA, VREFP 1.198 V, CM 0.900 V, the same as without bypass, in scratch copies of the fast deck and in `signoff sim` of modulator and of agree_dc at -0.56 V, both stopped once past the start check. The start check stays.
+
+## At tt, with the NMOS-output VCM buffer
+
+The first `signoff sim` of modulator at tt after the VCM buffer was rebuilt (note on VCM pin supply rejection) stopped at the start check with 0.399 A from VDDA. The search had ended, after dynamic gmin stepping failed and true gmin stepping completed, with the clock and logic buffers at mid-rail for a 0 V input, VREFP and VREFN at 0.52 V and 0.29 V, CM at 0.41 V and the VCM pin at 0.18 V. The same deck without bypass found the live state (7.4 mA), and slow and fast started live with bypass.
+
+The testbench now also sets nodesets on the pin and the tap (0.9 V) and on the buffer's tail, mirror and output-stage gate nodes (1.15, 0.52 and 0.52 V). In operating-point copies of the deck, this found the live state with bypass at tt, slow and fast (7.4, 4.9 and 9.6 mA). Nodesets on the three inner nodes alone, or on VREFP, VREFN, CM and the pin alone, did not. Setting bypass again before a `resume` of a transient begun without it left the load time that of a run without bypass, so the search cannot run without bypass and the transient with it.
