@@ -97,3 +97,6 @@ lsv2n sv2n s2n 1k
 
 .nodeset v(s1p)=0.9 v(s1n)=0.9 v(x1p)=0.9 v(x1n)=0.9 v(s2p)=0.9 v(s2n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 + v(sv1p)=0.9 v(sv1n)=0.9 v(sv2p)=0.9 v(sv2n)=0.9 v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9
+* The VCM pin of the bias block starts at the tap's level too. Without it the search needed true
+* gmin stepping at slow on one mismatch sample, and the block runner refuses any failed step.
+.nodeset v(xbias.pin)=0.9

@@ -34,3 +34,10 @@ The full psr deck at slow, -20 C, sample 4 (the worst sample of the first runs) 
 ## Results
 
 With the new buffer, psr reads 63.70 dB at worst and psr_codes 52.49 dB, and the same runs with the input held at 0.9 V differ by at most 0.1 dB. The figures and the runs that made them are in the note on the VCM pin.
+
+## Operating points with the new buffer
+
+Two decks lost their operating point with the new buffer, and both now start the pin at its level:
+
+- The whole-modulator decks at tt found a dead state under device bypass (note on the whole-modulator dead start).
+- In the CI run of f0ec062, the model's chain deck at slow, mismatch sample 4, needed true gmin stepping after dynamic gmin stepping failed, and the block runner refuses any failed step, so sndr_cal and cal_loss_2pct had no value there. The deck's nodesets now include the pin at 0.9 V. With it all twelve chain decks of that run converged without a failed step, and the OTA1 grid, the gains and the noise came out as before to within rounding (tt sample 1, slow sample 1 and fast sample 3 compared).
