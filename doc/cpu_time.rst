@@ -2,7 +2,7 @@ Run times
 =========
 
 We record the time of one run of each bench and the wall time of the whole CI run. The
-table gives, for the CI run of commit f42bb3b, the wall time of each run from the creation of
+table gives, for the CI run of commit 0879a35, the wall time of each run from the creation of
 its deck to the last file it wrote, which bounds its CPU time from above (single-thread
 ngspice, 8 cores, 8 to 10 processes running, the flow on eight threads of its own). Where a
 bench was also timed alone or in a small batch, the user CPU seconds are in the notes. CPU
@@ -18,115 +18,119 @@ limits.
      - Sum in CI (min)
      - Notes
    * - agree_dc
-     - 453 to 515 s
+     - 402 to 491 s
      - 15
-     - 120.7
+     - 110.4
      - the whole modulator over 24 + 128 cycles at five DC inputs a corner, and the model
        with the rc, ota, comparator and dac decks of its blocks
    * - modulator
-     - 936 to 976 s
+     - 919 to 1042 s
      - 3
-     - 47.6
-     - 352 cycles, about 2.7 s a cycle of wall time in CI
+     - 48.5
+     - 352 cycles, 2.6 to 3.0 s a cycle of wall time in CI
    * - comparator
-     - 60 to 106 s
+     - 54 to 106 s
      - 33
-     - 47.4
-     - successive approximation on all seven comparators; the wider pairs and tails made
-       the runs about 10% longer
+     - 42.2
+     - successive approximation on all seven comparators
    * - model
-     - 158 to 200 s
+     - 165 to 191 s
      - 12, and 12 in the comparator fault
-     - 35.8
-     - the runs printed 149 to 190 s of CPU (block decks and model loop, ngspice children
-       included), against the 90 s aimed at (row model_cpu); the dynamic DAC deck is 60 to
-       77 s of it
+     - 35.2
+     - the runs printed 161 to 187 s of CPU (block decks and model loop, ngspice children
+       included), against the 90 s aimed at (row model_cpu); the dynamic DAC deck is 65 to
+       80 s of it
    * - agree_sine
-     - 479 to 517 s
+     - 432 to 465 s
      - 3
-     - 25.0
+     - 22.6
      - as agree_dc, -3 dBFS at fs/256
-   * - flow
-     - 958 s
-     - 1
-     - 16.0 (on eight threads)
-     - the stock OpenROAD flow of coutrim_cal, 5,916 cells; it starts after the runs of
-       every locked row before it (30 minutes in) and shares the cores with the project
-       benches queued after it. On four cores beside other simulations it took 11.6 to 12.7
-       minutes and 34 to 37 CPU-minutes in ``signoff sim``.
-   * - psr_codes, psr
-     - 2 to 65 s
-     - 96
-     - 19.0
-     - one operating point and one ``.ac`` a code from a stored starting point
    * - ota1_loop, ota2_loop
-     - 52 to 111 s
+     - 71 to 123 s
      - 12, and 6 in the OTA1 fault
-     - 15.1
+     - 18.8
      - three output levels, four loop operating points each
+   * - psr_codes, psr
+     - 2 to 43 s
+     - 96
+     - 16.7
+     - one operating point and one ``.ac`` a code from a stored starting point, the input
+       driver on the VCM pin
+   * - flow
+     - 884 s
+     - 1
+     - 14.7 (on eight threads)
+     - the stock OpenROAD flow of coutrim_cal, 5,916 cells; it starts after the runs of
+       every locked row before it and shares the cores with the project benches queued
+       after it
    * - dac_dynamic, dac_select
-     - 97 to 122 s
+     - 88 to 121 s
      - 6
-     - 10.4
+     - 10.3
      - the real outer-DAC path on the drawn core; every SEL and SWAP pair
    * - startup
-     - 36 to 50 s
+     - 41 to 66 s
      - 6
-     - 4.2
+     - 5.3
      - both integrators, quantizer, bias block and the VCM pin at its design load
    * - dac_units
-     - 4 to 7 s
+     - 4 to 8 s
      - 30, and 30 in the fault
-     - 2.4
+     - 3.0
      - 30 mismatch samples at tt on the drawn core
    * - comparator_cm
-     - 26 to 30 s
+     - 23 to 26 s
      - 3
-     - 1.4
+     - 1.2
      - trip points of the seven comparators at both input common modes
    * - vcm_load
-     - 8 to 18 s
+     - 18 to 23 s
      - 3
-     - 0.7
+     - 1.0
      - one copy of the bias block and both OTAs, three pin loads in one sweep
    * - logic
-     - 37 s
+     - 49 s
      - 1, and 1 in the fault
-     - 0.6
-     - Icarus against the model bit for bit, and the reset test; the smaller logic is
-       slower to simulate event by event (0.63 ms against 0.11 ms a cycle)
+     - 0.8
+     - Icarus against the model bit for bit, and the reset test
    * - bias_loops, rc_trim, ref_ripple
      - 1 to 4 s
      - 18
-     - 0.8
+     - 0.6
      -
 
-The CI run of commit f42bb3b (``.ci/run`` on a clean clone with an empty HOME and a read-only
-copy of shared/ beside it, 08:15 to 09:21 UTC on 21 December 2026, nothing else running)
-passed, with SIGNOFF OPEN for coutrim (41 of 45 items; the four open ones are the pending
-rows trim_residual, dac_transition, dac_reference_activity and dac_swap_charge) and SIGNOFF
-PASS for dac_core, in 3952 s (65.9 minutes) of wall time. ``/usr/bin/time`` counted 23316 s
-of user and 300 s of system CPU time (394 CPU-minutes). The build and the tests took about
-two minutes, the runs of coutrim.toml 46 minutes (2770 s), its four planted faults 17.7
-minutes (1064 s, all four caught) and dac_core.toml about one minute. This is over the 50
-minutes aimed at (pending row ci_wall_time).
+The CI run of commit 0879a35 (``.ci/run`` on a clean clone with an empty HOME and a read-only
+copy of shared/ beside it, 22:31 to 23:34 UTC on 21 December 2026, nothing else running)
+passed, with SIGNOFF OPEN for coutrim (40 of 45 items; the five open ones are the pending
+rows trim_residual, dac_transition, dac_reference_activity, dac_swap_charge and
+cal_loss_2pct) and SIGNOFF PASS for dac_core, in 3739 s (62.3 minutes) of wall time.
+``/usr/bin/time`` counted 22720 s of user and 298 s of system CPU time (384 CPU-minutes). The
+build and the tests took about two minutes, the runs of coutrim.toml 44 minutes (2639 s), its
+four planted faults 16.5 minutes (991 s, all four caught) and dac_core.toml about one minute.
+This is over the 50 minutes aimed at (pending row ci_wall_time).
 
-- The flow was the last run to end, 46 minutes in. signoff queues the runs in the order of
-  the rows, the locked rows first, and the flow's rows are the last locked ones, so it
-  started 30 minutes in, after every model, agreement, whole-modulator, supply-rejection,
-  loop and start-up run had been started. It then shared the cores with the 33 comparator
-  runs and the other project benches and took 16 minutes (pending row flow_time).
+- The flow started after every locked row's runs had been started and shared the cores with
+  the comparator runs and the other project benches; it took 14.7 minutes (pending row
+  flow_time).
 - The fault runs share the cores out equally, two for each of the four faults. The
   comparator fault reruns the twelve model runs two at a time, which sets the fault time.
-- The CI run of commit d806e62 just before it, which differs only in the whole-modulator
-  decks' initial state, failed: every whole-modulator run at fast (modulator, agree_sine and
-  the five agree_dc inputs) stopped at its start check with 0.47 A from VDDA (note on the
-  whole-modulator dead start). Its other 362 figures equal those of f42bb3b. It took 3688 s
-  of wall time and 375 CPU-minutes, the runs of coutrim.toml 44 minutes, with the flow
-  14 minutes of them, and the faults 15.6 minutes.
+- The CI run of commit 294dd37 before it, whose tree differs only in the pending list and
+  documents, gave the same 385 figures and failed on cal_loss_2pct (2.02 dB at tt, mismatch
+  sample 3), which was not yet pending. It took 4177 s (69.6 minutes) of wall time and 410
+  CPU-minutes, with the flow at 1122 s and most benches slower than in the run of 0879a35.
+- The CI run of commit f0ec062 failed on one model run: at slow, mismatch sample 4, the
+  chain deck needed true gmin stepping, which the block runner refuses (note on VCM pin
+  supply rejection). It took 3711 s of wall time and 382 CPU-minutes.
 
 Earlier runs
 ------------
+
+The CI run of commit f42bb3b (08:15 to 09:21 UTC on 21 December 2026, nothing else running)
+passed, with SIGNOFF OPEN for coutrim, in 3952 s (65.9 minutes) of wall time and 394
+CPU-minutes; its flow took 958 s. The CI run of commit d806e62 just before it, which differs
+only in the whole-modulator decks' initial state, failed: every whole-modulator run at fast
+stopped at its start check with 0.47 A from VDDA (note on the whole-modulator dead start). It
+took 3688 s of wall time and 375 CPU-minutes.
 
 The runs of coutrim.toml in the CI run of 122a8cb add up to about 330 minutes of wall time,
 an upper bound on their CPU. The agreement runs and the model came first and filled the
