@@ -1,4 +1,4 @@
-bias block loop gains, each loop broken at a gate with an inductor and driven through a capacitor
+bias block loop gains by double injection: each loop cut once at a gate, both sides keeping their loading
 
 .include spice/bias.sp
 
@@ -25,13 +25,13 @@ XDC7 C7 VSSA comparator_diode
 XD IN IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
-* OPEN LOOPS
-.subckt open_vi VDDA VSSA INJ RET
+* LOOPS
+* Each loop is closed through its cut: GATE is the amplifier input on the forward side, RET the node
+* that drives it. The cut is made at the top level, so both sides keep their own impedance.
+.subckt loop_vi VDDA VSSA GATE RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
-Xcore VREF VHALF VQ NF RET SENSE PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
-Lbreak RET SENSE 1G
-Cinject INJ SENSE 1
+Xcore VREF VHALF VQ NF RET GATE PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
 Xbufp FBP VHALF VREFP PB NF VREF VDDA VSSA refbuf
 Xbufn FBN VQ VREFN PB NF VREF VDDA VSSA refbuf
 Xdiv VREFP VREFN FBP FBN CM VSSA bias_divider
@@ -39,90 +39,84 @@ Xvcm CM VCM VCM PB VDDA VSSA vcm_buffer
 Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
-.subckt open_p VDDA VSSA INJ RET
+.subckt loop_p VDDA VSSA GATE RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
 Xcore VREF VHALF VQ NF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
-Xbufp SENSE VHALF VREFP PB NF VREF VDDA VSSA refbuf
-Lbreak RET SENSE 1G
-Cinject INJ SENSE 1
+Xbufp GATE VHALF VREFP PB NF VREF VDDA VSSA refbuf
 Xbufn FBN VQ VREFN PB NF VREF VDDA VSSA refbuf
 Xdiv VREFP VREFN RET FBN CM VSSA bias_divider
 Xvcm CM VCM VCM PB VDDA VSSA vcm_buffer
 Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
-.subckt open_n VDDA VSSA INJ RET
+.subckt loop_n VDDA VSSA GATE RET
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
 Xcore VREF VHALF VQ NF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
 Xbufp FBP VHALF VREFP PB NF VREF VDDA VSSA refbuf
-Xbufn SENSE VQ VREFN PB NF VREF VDDA VSSA refbuf
-Lbreak RET SENSE 1G
-Cinject INJ SENSE 1
+Xbufn GATE VQ VREFN PB NF VREF VDDA VSSA refbuf
 Xdiv VREFP VREFN FBP RET CM VSSA bias_divider
 Xvcm CM VCM VCM PB VDDA VSSA vcm_buffer
 Xload VREFP VREFN VCM O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
 * VCM pin buffer with its design load, 0 to 50 pF and 2 uA either way
-.subckt open_vcm VDDA VSSA INJ RET cload=1f iload=0
+.subckt loop_vcm VDDA VSSA GATE RET cload=1f iload=0
 Vgap gap VSSA 1.2
 Rgap gap VREF 1k
 Xcore VREF VHALF VQ NF X X PB PT O1 O2 C1 C2 C3 C4 C5 C6 C7 VDDA VSSA bias_core
 Xbufp FBP VHALF VREFP PB NF VREF VDDA VSSA refbuf
 Xbufn FBN VQ VREFN PB NF VREF VDDA VSSA refbuf
 Xdiv VREFP VREFN FBP FBN CM VSSA bias_divider
-Xvcm CM SENSE RET PB VDDA VSSA vcm_buffer
-Lbreak RET SENSE 1G
-Cinject INJ SENSE 1
+Xvcm CM GATE RET PB VDDA VSSA vcm_buffer
 Cload RET VSSA {cload}
 Iload RET VSSA {iload}
 Xload VREFP VREFN RET O1 O2 C1 C2 C3 C4 C5 C6 C7 VSSA bias_loads
 .ends
 
 Vdd vdda 0 {vdd}
-Vinj inj 0 DC 0 AC 1
-Xvi vdda 0 inj ret_vi open_vi
-Xp vdda 0 inj ret_p open_p
-Xn vdda 0 inj ret_n open_n
-Xsource_0p vdda 0 inj ret_source_0p open_vcm cload=1f iload=2u
-Xsource_50p vdda 0 inj ret_source_50p open_vcm cload=50p iload=2u
-Xsink_0p vdda 0 inj ret_sink_0p open_vcm cload=1f iload=-2u
-Xsink_50p vdda 0 inj ret_sink_50p open_vcm cload=50p iload=-2u
+* Each loop twice: _v cut by a series voltage source, _i by a shunt current source (loop_cut.inc)
+Xvi_v vdda 0 g_vi_v r_vi_v loop_vi
+Xvi_i vdda 0 g_vi_i r_vi_i loop_vi
+Xp_v vdda 0 g_p_v r_p_v loop_p
+Xp_i vdda 0 g_p_i r_p_i loop_p
+Xn_v vdda 0 g_n_v r_n_v loop_n
+Xn_i vdda 0 g_n_i r_n_i loop_n
+Xsource_0p_v vdda 0 g_source_0p_v r_source_0p_v loop_vcm cload=1f iload=2u
+Xsource_0p_i vdda 0 g_source_0p_i r_source_0p_i loop_vcm cload=1f iload=2u
+Xsource_50p_v vdda 0 g_source_50p_v r_source_50p_v loop_vcm cload=50p iload=2u
+Xsource_50p_i vdda 0 g_source_50p_i r_source_50p_i loop_vcm cload=50p iload=2u
+Xsink_0p_v vdda 0 g_sink_0p_v r_sink_0p_v loop_vcm cload=1f iload=-2u
+Xsink_0p_i vdda 0 g_sink_0p_i r_sink_0p_i loop_vcm cload=1f iload=-2u
+Xsink_50p_v vdda 0 g_sink_50p_v r_sink_50p_v loop_vcm cload=50p iload=-2u
+Xsink_50p_i vdda 0 g_sink_50p_i r_sink_50p_i loop_vcm cload=50p iload=-2u
+Xcut_vi_v g_vi_v r_vi_v voltage_cut
+Xcut_vi_i g_vi_i r_vi_i current_cut
+Xcut_p_v g_p_v r_p_v voltage_cut
+Xcut_p_i g_p_i r_p_i current_cut
+Xcut_n_v g_n_v r_n_v voltage_cut
+Xcut_n_i g_n_i r_n_i current_cut
+Xcut_source_0p_v g_source_0p_v r_source_0p_v voltage_cut
+Xcut_source_0p_i g_source_0p_i r_source_0p_i current_cut
+Xcut_source_50p_v g_source_50p_v r_source_50p_v voltage_cut
+Xcut_source_50p_i g_source_50p_i r_source_50p_i current_cut
+Xcut_sink_0p_v g_sink_0p_v r_sink_0p_v voltage_cut
+Xcut_sink_0p_i g_sink_0p_i r_sink_0p_i current_cut
+Xcut_sink_50p_v g_sink_50p_v r_sink_50p_v voltage_cut
+Xcut_sink_50p_i g_sink_50p_i r_sink_50p_i current_cut
 
-.save v(ret_vi) v(ret_p) v(ret_n) v(xvi.sense) v(xp.sense) v(xn.sense)
-+ v(ret_source_0p) v(ret_source_50p) v(ret_sink_0p) v(ret_sink_50p)
-+ v(xsource_0p.sense) v(xsource_50p.sense) v(xsink_0p.sense) v(xsink_50p.sense)
+.save v(g_vi_v) v(r_vi_v) i(v.xcut_vi_i.vgate) i(v.xcut_vi_i.vret)
++ v(g_p_v) v(r_p_v) i(v.xcut_p_i.vgate) i(v.xcut_p_i.vret)
++ v(g_n_v) v(r_n_v) i(v.xcut_n_i.vgate) i(v.xcut_n_i.vret)
++ v(g_source_0p_v) v(r_source_0p_v) i(v.xcut_source_0p_i.vgate) i(v.xcut_source_0p_i.vret)
++ v(g_source_50p_v) v(r_source_50p_v) i(v.xcut_source_50p_i.vgate) i(v.xcut_source_50p_i.vret)
++ v(g_sink_0p_v) v(r_sink_0p_v) i(v.xcut_sink_0p_i.vgate) i(v.xcut_sink_0p_i.vret)
++ v(g_sink_50p_v) v(r_sink_50p_v) i(v.xcut_sink_50p_i.vgate) i(v.xcut_sink_50p_i.vret)
 
 .control
-ac dec 20 1 1g
-let pm_min = 1000
-foreach loop vi p n source_0p source_50p sink_0p sink_50p
-  let gain = -v(ret_{$loop})/v(x{$loop}.sense)
-  let mag = db(gain)
-  let phase = cph(gain)*180/pi
-  let above = mag gt 0
-  if above[0] = 0
-    echo "error: loop $loop has no gain at 1 Hz"
-    quit 1
-  end
-  if above[length(above)-1] = 1
-    echo "error: loop $loop never crosses unity below 1 GHz"
-    quit 1
-  end
-  if abs(phase[0]) > 10
-    echo "error: loop $loop feedback has the wrong sign"
-    quit 1
-  end
-  let pm = 180 + vecmin(phase + 1e4*(1 - above))
-  let fu = vecmax(frequency*above)
-  let dc = mag[0]
-  echo loop $loop dc_gain_db $&dc unity_hz $&fu margin_deg $&pm
-  if pm < pm_min
-    let pm_min = pm
-  end
-end
-echo pm_min_deg = $&pm_min
+set loops = ( vi p n source_0p source_50p sink_0p sink_50p )
+ac dec 100 1 1g
 .endc
+.include benches/loop_cut.inc
 .end
