@@ -362,6 +362,12 @@ whole-modulator run at slow.
      - serious
      - An NMOS output stage on VSSA (pin at -56.7 dB of VDDA).
      - psr and psr_codes, driver on the pin.
+   * - G7
+     - The reference drivers' loops read 43.8 degrees when cut with both sides loaded; the
+       sense tap's 100 kOhm and the gate made a pole.
+     - serious
+     - 117 fF across each upper divider resistor.
+     - pm_bias by double injection.
 
 Review of the next step's plan
 ------------------------------
