@@ -368,6 +368,11 @@ whole-modulator run at slow.
      - serious
      - 117 fF across each upper divider resistor.
      - pm_bias by double injection.
+   * - G8
+     - At 2% mismatch the calibrated loop loses up to 2.98 dB on one sample.
+     - moderate
+     - None yet: estimator bias and uncorrected loop errors.
+     - cal_loss_case, pending.
 
 Review of the next step's plan
 ------------------------------

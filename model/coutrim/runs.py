@@ -16,6 +16,7 @@ FULL_SCALE = 0.8                              # V differential, peak
 MISMATCH = (0.01, 0.02)
 WARMUP = 1024                                 # cycles ahead of a record that follows reset
 BLOCK = 2 ** 16                               # cycles simulated at once while calibrating
+TRAJECTORY_STRIDE = 1000                      # seed step between noise realisations of one sample
 
 
 @dataclass
@@ -76,14 +77,20 @@ def sndr(values, tone_bin=TONE_BIN):
     return measure.sndr_long(values, tone_bin, len(values) // (2 * OSR))
 
 
-def linearity(base, seed, frames=FRAMES, set_bits=SET_BITS, record=RECORD, tone_bin=TONE_BIN):
-    """Mismatch-free, uncalibrated and calibrated SNDR at -3 dBFS, unit errors drawn from seed."""
+def linearity(base, seed, frames=FRAMES, set_bits=SET_BITS, record=RECORD, tone_bin=TONE_BIN, trajectory=0,
+              mismatch=MISMATCH):
+    """Mismatch-free, uncalibrated and calibrated SNDR at -3 dBFS, unit errors drawn from seed.
+
+    trajectory picks another noise realisation for every modulator, with the same blocks and the
+    same unit draw; 0 is the run of the model bench.
+    """
     result = Result()
     draw = np.random.default_rng(seed).standard_normal(len(base.outer_unit_error))
     systematic = np.asarray(base.outer_unit_error, dtype=float)
+    stream = 4 * seed + TRAJECTORY_STRIDE * trajectory
 
     # MISMATCH-FREE
-    free = Run(base.with_units(np.zeros_like(systematic)), seed=4 * seed, tone_bin=tone_bin, record=record,
+    free = Run(base.with_units(np.zeros_like(systematic)), seed=stream, tone_bin=tone_bin, record=record,
                set_bits=set_bits)
     free.chunk(WARMUP, False)
     raw, _ = free.record(record, False)
@@ -91,12 +98,14 @@ def linearity(base, seed, frames=FRAMES, set_bits=SET_BITS, record=RECORD, tone_
     result.records["free"] = raw
 
     for index, sigma in enumerate(MISMATCH):
+        if sigma not in mismatch:
+            continue
         errors = systematic + sigma * draw
         true = errors[1:] - errors[0]
         tag = f"{round(sigma * 100)}pct"
 
         # UNCALIBRATED
-        plain = Run(base.with_units(errors), seed=4 * seed + 1 + 2 * index, tone_bin=tone_bin, record=record,
+        plain = Run(base.with_units(errors), seed=stream + 1 + 2 * index, tone_bin=tone_bin, record=record,
                     set_bits=set_bits)
         plain.chunk(WARMUP, False)
         raw, _ = plain.record(record, False)
@@ -104,7 +113,7 @@ def linearity(base, seed, frames=FRAMES, set_bits=SET_BITS, record=RECORD, tone_
         result.records[f"uncal_{tag}"] = raw
 
         # CALIBRATED IN THE BACKGROUND
-        run = Run(base.with_units(errors), seed=4 * seed + 2 + 2 * index, tone_bin=tone_bin, record=record,
+        run = Run(base.with_units(errors), seed=stream + 2 + 2 * index, tone_bin=tone_bin, record=record,
                   set_bits=set_bits)
         residuals = run.calibrate(frames, true)
         raw, corrected = run.record(record, True)
@@ -115,6 +124,8 @@ def linearity(base, seed, frames=FRAMES, set_bits=SET_BITS, record=RECORD, tone_
         result.records[f"cal_{tag}"] = corrected
         result.records[f"cal_{tag}_raw"] = raw
 
-    result.figures["sndr_cal_db"] = result.figures["sndr_cal_1pct_db"]
-    result.figures["cal_loss_2pct_db"] = result.figures["sndr_free_db"] - result.figures["sndr_cal_2pct_db"]
+    if "sndr_cal_1pct_db" in result.figures:
+        result.figures["sndr_cal_db"] = result.figures["sndr_cal_1pct_db"]
+    if "sndr_cal_2pct_db" in result.figures:
+        result.figures["cal_loss_2pct_db"] = result.figures["sndr_free_db"] - result.figures["sndr_cal_2pct_db"]
     return result

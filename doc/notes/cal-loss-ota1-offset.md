@@ -1,22 +1,42 @@
-# Calibration loss at 2% and OTA1's offset
+# Calibration loss at 2%: the reference window, the correction floor and the estimator's bias
 
-In the CI run of 294dd37 the row cal_loss_2pct read 2.02 dB at tt, mismatch sample 3, against its limit of 2 dB. The release had read 1.16 dB at worst. The model's blocks did not change in kind: the VCM buffer's new devices moved the kit's mismatch draws of the other devices, so every sample drew new comparator and OTA1 offsets.
+## Failure
+
+In the CI runs of 294dd37 and 0879a35 the row cal_loss_2pct read 2.02 dB at tt, mismatch sample 3, against its limit of 2 dB; the release had read 1.16 dB at worst. The VCM buffer's new devices had moved the kit's mismatch draws, so every sample drew new comparator and OTA1 offsets. Slow sample 3 now draws an OTA1 offset of -0.095 mV.
+
+## The case that stays
+
+The block figures of slow sample 3, from the model bench on the tree of commit 1c78e49, are stored as a case (tests/cases/cal_loss_slow3.json). The bench cal_loss_case runs the model's own `runs.linearity` on them with the same unit draw and other noise realisations (trajectories) of every modulator; trajectory 0 is the model bench's run and reads 1.62 dB as it did. Over eight trajectories the row's figure is 1.26 to 2.98 dB, four above 2 dB; the bench gives the first six (row cal_loss_case, in the pending list).
 
 ## What was run
 
-The model's own code (`runs.linearity`) was run again on the block figures that each CI model run saved, with OTA1's offset moved in steps of 1e-13 V. The steps change no block by any measurable amount, but they move the loop onto another trajectory over the eight calibration frames, and the calibrated record with it.
+Analysis runs of the model on the case, eight trajectories each, with one part changed at a time (scripts outside the repository; the model code unchanged):
 
-| Sample | CI run | Eight trajectories |
-|---|---|---|
-| slow 3 | 1.62 dB | 1.62 to 3.15 dB, 7 above 2 dB |
-| tt 3 | 2.02 dB | 0.65 to 2.02 dB |
-| the other ten | -0.33 to 1.05 dB | -0.42 to 1.80 dB |
+| Run | Loss at 2%, dB |
+|---|---|
+| as the bench | 1.26 to 2.98 |
+| the true errors loaded into the correction before the record | 1.22 to 1.88 |
+| swap charges removed | 1.38 to 2.05 |
+| OTA1's nonlinearity removed | 1.37 to 1.97 |
+| OTA1's offset at -0.25 mV | -0.04 to 1.81 |
+| nonlinearity, swap, transition and reference-activity charges all removed | 0.78 to 1.99 |
 
-Slow sample 3 draws an OTA1 offset of -0.09 mV, the smallest of the twelve. With the offset of the former slow sample 3 (-0.25 mV, from a `signoff sim` of the model at slow on the tree of bff2b46) its blocks read 0.84 to 1.91 dB, and with that sample's offset and nonlinearity fit together 0.13 to 0.69 dB (four trajectories each). The former tree's four slow samples read 0.32 to 0.86 dB in that run and up to 2.20 dB over eight trajectories each.
+On three noise realisations, a float correction with the exact loop response (64 taps) of the uncalibrated loop at 2% loses 1.0 to 1.2 dB against the mismatch-free loop on the same noise; without the DAC's dynamic errors 0.7 to 0.9 dB, and without OTA1's nonlinearity and offset as well 0.0 to 0.6 dB.
 
-## Consequences
+The mismatch-free SNDR against OTA1's offset, four trajectories a point: 73.2 to 73.6 dB (means) from -0.100 to -0.090 mV, and 72.3 to 72.8 dB at every other offset from -0.175 to -0.015 mV in steps of 10 uV.
 
-- A single model run gives the loss at 2% to within about 1 dB, because the calibrated record depends on the trajectory.
-- The calibration at 2% mismatch loses close to 2 dB, or more, for some draws of OTA1's offset and nonlinearity. The mechanism has not been found.
+The stored errors less the true ones, mean of eight trajectories after 24 frames: unit 1 reads +54, -173 and -657 ppm at 1, 2 and 3% mismatch, unit 6 +64, +282 and +543 ppm. Without noise, OTA1's nonlinearity and the DAC's dynamic errors the misses at 2% are the same in kind (-382 ppm for unit 1, +352 for unit 6).
 
-The row stands in signoff/pending with these figures. No design change was made for it.
+## Mechanism
+
+- The reference. At the case's OTA1 offset the mismatch-free loop sits in a window 10 uV wide where it reads about 1 dB above its value elsewhere. The calibrated loop at 2% does not share that window, so the loss is about 1 dB larger at this draw than at any other offset.
+- The correction floor. The correction is linear in the unit errors. OTA1's nonlinearity and the DAC's transition, reference-activity and swap charges act on the 2% errors inside the loop, and what they make is not in the correction; with the true errors loaded the loss is still up to 1.88 dB.
+- The estimator's bias. The logic correlates the raw code, in which the loop's answer to the swapped unit passes through the other units' errors at the levels where the code toggles. That adds a bias to each estimate that grows faster than linearly with the mismatch and that more frames do not average out; it costs up to 1.1 dB over the true errors.
+
+## Attempts
+
+1. 16 and 24 frames of averaging in place of 8: worst 2.78 and 2.84 dB over the eight trajectories; the residuals fell only from 256 to 534 ppm to 226 to 517 ppm, because the bias stays.
+2. The correction's 16 taps from the case's own loop in place of the loop at tt: 71.86 dB mean with the true errors against 71.85 dB; the taps are not the cause.
+3. Estimating on the corrected code in place of the raw code, in a float model of the estimator (the logic's band-pass, delay and scale; the float model reproduces the logic's misses within 15 ppm): worst 2.26 dB against 3.02 dB in the same model over the eight trajectories. It lowers the bias but does not reach the row, and it is not built into the logic.
+
+With perfect estimates the worst trajectory reads 1.88 dB, so the row cannot be held by the estimator alone while OTA1's nonlinearity and the DAC's dynamic errors stand; those errors are rows of their own in the pending list. The row stays pending with these figures. No change was made to the circuit, the logic or the model's arithmetic.
