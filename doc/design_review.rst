@@ -369,9 +369,10 @@ whole-modulator run at slow.
      - 117 fF across each upper divider resistor.
      - pm_bias by double injection.
    * - G8
-     - At 2% mismatch the calibrated loop loses up to 2.98 dB on one sample.
+     - At 2% mismatch one sample's calibrated loop lost up to 2.98 dB: estimator bias, errors the
+       correction cannot reach, a favourable reference.
      - moderate
-     - None yet: estimator bias and uncorrected loop errors.
+     - The estimator correlates the corrected word (2.29 dB at worst).
      - cal_loss_case, pending.
 
 Review of the next step's plan

@@ -16,7 +16,7 @@ module coutrim_cal #(
   localparam int FILTER_FRAC = 10;
   localparam int F1 = 13, Q1 = 40;           // 2nd-order Butterworth 600 kHz to 1.5 MHz, in 1/64
   localparam int F2 = 25, Q2 = 38;
-  localparam int Y_BITS   = 18;              // y band-pass states, 2.4 times the L1 bound
+  localparam int Y_BITS   = 18;              // y band-pass states, 2.1 times the L1 bound at 8 units
   localparam int S_BITS   = 15;              // s band-pass states, 3.4 times the L1 bound
   localparam int SUM_BITS = 30 + SET_BITS;
 
@@ -103,7 +103,6 @@ module coutrim_cal #(
   // CODE OF THE CYCLE
   // At this edge, CODE and the SEL, SWAP and count registers all belong to the same cycle.
   logic [2:0]              ones;
-  logic signed [4:0]       y_code;
   logic                    unit_bit;
   logic                    all_high, all_low;
 
@@ -112,13 +111,15 @@ module coutrim_cal #(
     for (int i = 0; i < 7; i++) ones = ones + code[i];
   end
 
-  assign y_code   = $signed({2'b00, ones}) * 5'sd2 - 5'sd7;
   assign unit_bit = |(code & (7'd1 << (sel - 3'd1)));  // 0 while SEL is 0
   assign all_high = &code;
   assign all_low  = ~|code;
 
   // INPUT STAGE
-  // The first edge after reset takes no code, because CODE before it belongs to no cycle.
+  // The first edge after reset takes no code, because CODE before it belongs to no cycle. The
+  // estimator takes the corrected word of the same edge, so each set measures what the stored
+  // error still misses.
+  logic signed [15:0]      y_cal_next;             // the word that y_cal takes at this edge
   logic                    primed;
   logic signed [Y_BITS-1:0] y_in;
   logic signed [S_BITS-1:0] s_in;
@@ -144,7 +145,7 @@ module coutrim_cal #(
       unit_1   <= '0;
     end else begin
       primed   <= 1'b1;
-      y_in     <= primed ? Y_BITS'(y_code) <<< FILTER_FRAC : '0;
+      y_in     <= primed ? Y_BITS'(y_cal_next >>> (YCAL_FRAC - FILTER_FRAC)) : '0;
       if (sel == 3'd0)          s_in <= '0;
       else if (unit_bit ^ swap) s_in <= -(S_BITS'(1) <<< FILTER_FRAC);
       else                      s_in <= S_BITS'(1) <<< FILTER_FRAC;
@@ -214,8 +215,8 @@ module coutrim_cal #(
       s_late_2 <= s_late_1;
       {active_2, first_2, last_2, over_2, unit_2} <= {active_1, first_1, last_1, over_1, unit_1};
       {active_3, first_3, last_3, over_3, unit_3} <= {active_2, first_2, last_2, over_2, unit_2};
-      // Twice the L1 bound of the band-pass output is below 2^16 for y and 2^13 for s, so the top
-      // bit of each is a copy of the next and the product takes one bit less of each.
+      // The L1 bound of the band-pass output is below 2^16 for y (Y_CAL within 8 units) and 2^13
+      // for s, so the top bit of each is a copy of the next and the product takes one bit less of each.
       product  <= $signed(y_band[Y_BITS-2:0]) * $signed(s_late_2[S_BITS-2:0]);
       if (active_3) begin
         sum      <= sum_next;
@@ -231,6 +232,7 @@ module coutrim_cal #(
   localparam int STEP_LOAD     = 1;
   localparam int STEP_ESTIMATE = STEP_LOAD + MULT_BITS + 1;
   localparam int STEP_WRITE    = STEP_ESTIMATE + MULT_BITS + 1;
+  localparam int STEP_COMMIT   = STEP_WRITE + 1;
   localparam int MEAN_SHIFT    = SET_BITS - MEAN_EXTRA;
 
   logic [5:0]                   step;
@@ -249,8 +251,10 @@ module coutrim_cal #(
   logic signed [MEAN_BITS-1:0]  set_mean;
   logic signed [ACC_BITS-SCALE_SHIFT+MULT_BITS-1:0] rounded;
   logic signed [ERROR_BITS-1:0] estimate;
-  logic signed [ERROR_BITS:0]   difference, delta;
-  logic signed [ERROR_BITS-1:0] error_new;
+  logic signed [ERROR_BITS:0]   delta, change;
+  logic signed [ERROR_BITS+1:0] error_sum;
+  logic signed [ERROR_BITS-1:0] error_new, error_held;
+  logic signed [ERROR_BITS:0]   change_held;
 
   function automatic logic [MULT_BITS-1:0] reciprocal(input logic [4:0] frame);
     case (frame)
@@ -284,13 +288,18 @@ module coutrim_cal #(
 
   assign acc_next    = (acc + (multiplier[0] ? ACC_BITS'(multiplicand) : ACC_BITS'(0))) >>> 1;
   assign frames_next = (frames[unit_f] == 5'(MAX_FRAMES)) ? 5'(MAX_FRAMES) : frames[unit_f] + 5'd1;
-  assign difference  = (ERROR_BITS + 1)'(estimate) - (ERROR_BITS + 1)'(error[unit_f]);
 
-  // An invalid unit's error is 0, so one sum serves the first estimate (the difference) and an
-  // averaged one, and the total of the stored errors moves by the same step.
+  // The estimate is a residual: a valid unit's error moves by the estimate times 1/frames, an
+  // invalid one (error 0) takes the estimate. The sum saturates, and the total of the stored
+  // errors moves by the step that was taken. The saturated error and its step are held for one
+  // edge, so that the mean's product does not follow the saturation in the same cycle.
   assign delta        = valid[unit_f] ? acc[ERROR_BITS:0] : multiplicand[ERROR_BITS:0];
-  assign error_new    = error[unit_f] + ERROR_BITS'(delta);
-  assign total_new    = total + TOTAL_BITS'(delta);
+  assign error_sum    = (ERROR_BITS + 2)'(error[unit_f]) + (ERROR_BITS + 2)'(delta);
+  assign error_new    = (error_sum[ERROR_BITS+1:ERROR_BITS-1] == '0 || error_sum[ERROR_BITS+1:ERROR_BITS-1] == '1)
+                      ? error_sum[ERROR_BITS-1:0]
+                      : {error_sum[ERROR_BITS+1], {(ERROR_BITS-1){!error_sum[ERROR_BITS+1]}}};
+  assign change       = (ERROR_BITS + 1)'(error_new) - (ERROR_BITS + 1)'(error[unit_f]);
+  assign total_new    = total + TOTAL_BITS'(change_held);
 
   coutrim_cal_times #(.IN_BITS(TOTAL_BITS), .OUT_BITS(32), .CONSTANT(MEAN_RECIP)) u_mean_times (
     .value(total_new), .product(total_times_recip));
@@ -304,6 +313,8 @@ module coutrim_cal #(
       multiplicand <= '0;
       multiplier   <= '0;
       acc          <= '0;
+      error_held   <= '0;
+      change_held  <= '0;
       valid        <= '0;
       total        <= '0;
       mean         <= '0;
@@ -320,12 +331,16 @@ module coutrim_cal #(
       acc          <= ACC_BITS'(1) <<< (SCALE_SHIFT - 1);
       step         <= step + 6'd1;
     end else if (step == 6'(STEP_ESTIMATE)) begin
-      multiplicand <= MEAN_BITS'(difference);
+      multiplicand <= MEAN_BITS'(estimate);
       multiplier   <= reciprocal(frames_next) << (MULT_BITS - RECIP_SHIFT);
       acc          <= ACC_BITS'(1) <<< (MULT_BITS - 1);
       step         <= step + 6'd1;
     end else if (step == 6'(STEP_WRITE)) begin
-      error[unit_f]  <= error_new;
+      error_held  <= error_new;
+      change_held <= change;
+      step        <= step + 6'd1;
+    end else if (step == 6'(STEP_COMMIT)) begin
+      error[unit_f]  <= error_held;
       valid[unit_f]  <= 1'b1;
       frames[unit_f] <= valid[unit_f] ? frames_next : 5'd1;
       total          <= total_new;
@@ -439,6 +454,8 @@ module coutrim_cal #(
   assign fir_high_carry = fir_s[FIR_BITS-1:13] + fir_c[FIR_BITS-1:13] + 1'b1;
   assign fir            = {fir_low[13] ? fir_high_carry : fir_high, fir_low[12:FIR_SHIFT]};
   assign corrected      = (FIR_BITS-FIR_SHIFT+1)'(fir) + ((FIR_BITS-FIR_SHIFT+1)'(ones) << (YCAL_FRAC + 1));
+  assign y_cal_next     = (corrected[$left(corrected):15] == '0 || corrected[$left(corrected):15] == '1)
+                        ? corrected[15:0] : {corrected[$left(corrected)], {15{!corrected[$left(corrected)]}}};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -453,8 +470,7 @@ module coutrim_cal #(
       eps_late[1] <= eps;
       for (int k = 2; k <= 13; k++) eps_late[k] <= eps_late[k - 1];
       back  <= back_next;
-      if (corrected[$left(corrected):15] == '0 || corrected[$left(corrected):15] == '1) y_cal <= corrected[15:0];
-      else y_cal <= {corrected[$left(corrected)], {15{!corrected[$left(corrected)]}}};
+      y_cal <= y_cal_next;
     end
   end
 

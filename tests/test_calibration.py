@@ -38,6 +38,30 @@ def test_known_errors_recovered_at_sign_and_scale():
     assert model.errors_dac_units() == pytest.approx(errors[1:] - errors[0], abs=0.006)
 
 
+def test_estimate_is_what_the_stored_error_misses():
+    # With the true errors already stored, each set correlates the corrected word and measures
+    # only what is left; with nothing stored it measures the whole error.
+    errors = np.array([0.004, 0.024, -0.021, 0.019, -0.014, 0.034, -0.016, 0.026])
+    true = errors[1:] - errors[0]
+    found = {}
+    for preload in (False, True):
+        loop = unit_loop.UnitLoop(errors, 7.0 * 10 ** (-3 / 20), 80e3 / design.CLOCK_HZ, 0.4)
+        model = calibration.Calibrator(18)
+        if preload:
+            for array in (model.store[0], model.correct_errors):
+                array[1:] = np.round(true * UNIT)
+            for array in (model.store[1], model.correct_valid):
+                array[1:] = 1
+            model.store[2][1:] = 1
+        for _ in range(7):
+            sel, swap = model.sequence(1, 1 << 18)
+            model.update(loop.run(sel, swap), sel, swap, np.ones(1 << 18, dtype=np.int8))
+        found[preload] = np.array([estimate for _, estimate in model.estimates]) / UNIT
+    # a part common to all seven is a gain error, as in the correction
+    assert found[False] - found[False].mean() == pytest.approx(true - true.mean(), abs=0.004)
+    assert np.max(np.abs(found[True] - found[True].mean())) < 0.003
+
+
 def typical_codes(errors, cycles, tone_bin, phase):
     """Code words of the model's loop with the OTAs at tt, -3 dBFS."""
     blocks = circuit.Blocks(ota1_gain=design.OTA1_GAIN, ota1_gbw_hz=design.OTA1_GBW_HZ,
@@ -58,9 +82,9 @@ def test_correction_removes_the_mismatch_in_band():
     idle = np.zeros(cycles, dtype=np.int8)
 
     model = calibration.Calibrator(SHORT)
-    model.update_code(codes, idle, idle, idle)
     model.correct_errors[1:] = np.round((errors[1:] - errors[0]) * UNIT)
     model.correct_valid[1:] = 1
+    model.update_code(codes, idle, idle, idle)
     corrected = model.correct_code_float(codes, idle, idle)
 
     def in_band(x):
@@ -112,27 +136,38 @@ def finish_sequence(estimates_acc, set_bits=SHORT):
     return estimates, history
 
 
-def test_first_estimate_loads_then_equal_weights_up_to_sixteen():
+def to_acc(values):
     shift = SHORT - calibration.MEAN_EXTRA
-    acc = [int(round(value * 2 ** shift / calibration.SCALE * 2 ** calibration.SCALE_SHIFT))
-           for value in (1000, 2000, 3000, 6000)]
-    estimates, history = finish_sequence(acc)
+    return [int(round(value * 2 ** shift / calibration.SCALE * 2 ** calibration.SCALE_SHIFT)) for value in values]
+
+
+def test_first_estimate_loads_then_equal_weights_up_to_sixteen():
+    # Each set measures what the stored error still misses, so the stored error is the mean of
+    # the error before each set plus that set's residual.
+    estimates, history = finish_sequence(to_acc((1000, 2000, 3000, 6000)))
     assert estimates == pytest.approx([1000, 2000, 3000, 6000], abs=1)
     assert history[0] == (estimates[0], 1, 1)
     assert [entry[2] for entry in history] == [1, 2, 3, 4]
+    assert [entry[0] for entry in history] == pytest.approx([1000, 2000, 3000, 4500], abs=1)
+    implied = [estimates[0]] + [history[k - 1][0] + estimates[k] for k in range(1, 4)]
     for count, entry in enumerate(history, 1):
-        assert entry[0] == pytest.approx(np.mean(estimates[:count]), abs=1)
+        assert entry[0] == pytest.approx(np.mean(implied[:count]), abs=count)
 
 
 def test_weight_stays_at_one_sixteenth_after_sixteen_frames():
-    shift = SHORT - calibration.MEAN_EXTRA
-    low = int(round(1600 * 2 ** shift / calibration.SCALE * 2 ** calibration.SCALE_SHIFT))
-    high = int(round(17600 * 2 ** shift / calibration.SCALE * 2 ** calibration.SCALE_SHIFT))
-    estimates, history = finish_sequence([low] * 16 + [high] * 2)
+    estimates, history = finish_sequence(to_acc([1600] + [0] * 15 + [16000, -8000]))
     assert history[15][2] == 16 and history[16][2] == 16 and history[17][2] == 16
-    step = (estimates[16] - history[15][0]) / 16
-    assert history[16][0] - history[15][0] == pytest.approx(step, abs=1)
-    assert history[17][0] - history[16][0] == pytest.approx((estimates[17] - history[16][0]) / 16, abs=1)
+    assert history[15][0] == pytest.approx(1600, abs=1)
+    assert history[16][0] - history[15][0] == pytest.approx(estimates[16] / 16, abs=1)
+    assert history[17][0] - history[16][0] == pytest.approx(estimates[17] / 16, abs=1)
+
+
+def test_store_saturates_instead_of_wrapping():
+    top = 2 ** 15 - 1
+    _, history = finish_sequence(to_acc([30000, 30000, 30000]))
+    assert [entry[0] for entry in history] == [30000, top, top]
+    _, history = finish_sequence(to_acc([-30000, -30000]))
+    assert history[-1][0] == -(2 ** 15)
 
 
 def test_estimate_saturates_instead_of_wrapping():
@@ -255,10 +290,10 @@ def test_register_widths_cover_the_filter_bounds():
     rtl, _, _ = rtl_parameters()
     bounds = calibration.filter_bounds(calibration.constants()["band"])
     largest = max(max(section.values()) for section in bounds)
-    y_peak = 7 * 2 ** calibration.FILTER_FRAC * largest
+    y_peak = 8 * 2 ** calibration.FILTER_FRAC * largest      # Y_CAL saturates at 8 units
     s_peak = 2 ** calibration.FILTER_FRAC * largest
     assert y_peak * 2 < 2 ** (rtl["Y_BITS"] - 1)
     assert s_peak * 2 < 2 ** (rtl["S_BITS"] - 1)
     band_peak = bounds[-1]["bp"]
-    product = (7 * 2 ** calibration.FILTER_FRAC * band_peak) * (2 ** calibration.FILTER_FRAC * band_peak)
+    product = (8 * 2 ** calibration.FILTER_FRAC * band_peak) * (2 ** calibration.FILTER_FRAC * band_peak)
     assert product * 2 < 2.0 ** (30 - 1)              # SUM_BITS is 30 + SET_BITS

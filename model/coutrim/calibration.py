@@ -33,7 +33,7 @@ LFSR_SEED = 0x5A5A5A
 MIN_SET_BITS = 6
 
 # Edges from the one that takes a set's last code to the one that writes its error
-FINISH_LATENCY = 41
+FINISH_LATENCY = 42
 
 
 def outer_response(blocks=None, taps=64):
@@ -179,6 +179,7 @@ def _clamp(value, bits):
 
 @numba.njit(cache=False)
 def _finish(unit, acc, error, valid, frames, set_bits):
+    # The set runs on the corrected code, so its estimate is what the stored error still misses.
     mean = _clamp(acc >> (set_bits - MEAN_EXTRA), MEAN_BITS)
     estimate = _clamp((mean * SCALE + (1 << (SCALE_SHIFT - 1))) >> SCALE_SHIFT, ERROR_BITS)
     if valid[unit] == 0:
@@ -187,24 +188,77 @@ def _finish(unit, acc, error, valid, frames, set_bits):
         frames[unit] = 1
     else:
         frames[unit] = min(frames[unit] + 1, MAX_FRAMES)
-        step = (estimate - error[unit]) * RECIP[frames[unit]]
-        error[unit] += (step + (1 << (RECIP_SHIFT - 1))) >> RECIP_SHIFT
+        step = estimate * RECIP[frames[unit]]
+        error[unit] = _clamp(error[unit] + ((step + (1 << (RECIP_SHIFT - 1))) >> RECIP_SHIFT), ERROR_BITS)
     return estimate
 
 
+# CORRECTION TABLE
+@numba.njit(cache=False)
+def _eps_table(error, valid, table):
+    # eps at table[128 parked + code], parked being the unit swapped out (0 for none), less the
+    # mean of the seven errors times y
+    total = 0
+    for unit in range(1, 8):
+        if valid[unit] == 1:
+            total += error[unit]
+    mean = (total * MEAN_RECIP + (1 << 15)) >> 16
+    shift = ERROR_FRAC - EPS_FRAC
+    for parked in range(8):
+        for word in range(128):
+            eps = -mean * (2 * POPCOUNT[word] - 7)
+            for unit in range(1, 8):
+                if valid[unit] == 1 and unit != parked:
+                    eps += error[unit] if (word >> (unit - 1)) & 1 else -error[unit]
+            table[128 * parked + word] = (eps + (1 << (shift - 1))) >> shift
+
+
+# ONE PASS: CORRECTION, THEN THE ESTIMATOR ON THE CORRECTED WORD
 # state: 0-3 y band-pass (lp1, bp1, lp2, bp2), 4-7 s band-pass, 8-9 sf(n-1), sf(n-2), 10 sum,
 # 11 set overloaded, 12-13 runs at 7 and at 0, 14 position in the set, 15 previous SEL, 16 samples so far
+# eps_history: eps(n-1) to eps(n-15). written: the correction's copy of each error and valid bit,
+# which takes a finished set's error FINISH_LATENCY edges after its last code. queue: (edge, unit,
+# error) of the writes not yet made, queue_at: first pending and end.
 @numba.njit(cache=False)
-def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
+def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits, eps_history, written_error,
+            written_valid, queue, queue_at, out):
     full = (1 << set_bits) - 1
     found = 0
+    start = state[16]
+    table = np.empty(1024, dtype=np.int64)
+    _eps_table(written_error, written_valid, table)
+    shift = EPS_FRAC + G_FRAC - YCAL_FRAC
+    high = (1 << (YCAL_BITS - 1)) - 1
+    (g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15) = (
+        G[1], G[2], G[3], G[4], G[5], G[6], G[7], G[8], G[9], G[10], G[11], G[12], G[13], G[14], G[15])
+    (e1, e2, e3, e4, e5, e6, e7, e8, e9, e10, e11, e12, e13, e14, e15) = (
+        eps_history[0], eps_history[1], eps_history[2], eps_history[3], eps_history[4], eps_history[5],
+        eps_history[6], eps_history[7], eps_history[8], eps_history[9], eps_history[10], eps_history[11],
+        eps_history[12], eps_history[13], eps_history[14])
     ylp1, ybp1, ylp2, ybp2 = state[0], state[1], state[2], state[3]
     slp1, sbp1, slp2, sbp2 = state[4], state[5], state[6], state[7]
     sf1, sf2, total, overloaded = state[8], state[9], state[10], state[11]
     run_high, run_low, position, previous = state[12], state[13], state[14], state[15]
     for n in range(counts.shape[0]):
+        # WRITES OF FINISHED SETS THAT REACH THE CORRECTION AT THIS EDGE
+        while queue_at[0] < queue_at[1] and queue[queue_at[0], 0] <= start + n:
+            written_error[queue[queue_at[0], 1]] = queue[queue_at[0], 2]
+            written_valid[queue[queue_at[0], 1]] = 1
+            queue_at[0] += 1
+            _eps_table(written_error, written_valid, table)
         word, sel, swap = np.int64(counts[n]), np.int64(sels[n]), np.int64(swaps[n])
         count = POPCOUNT[word]
+
+        # CORRECTED WORD, Y_CAL
+        # Taps in registers; a history array in memory runs several times slower.
+        eps = table[128 * sel * swap + word]
+        fir = (g1 * e1 + g2 * e2 + g3 * e3 + g4 * e4 + g5 * e5 + g6 * e6 + g7 * e7 + g8 * e8
+               + g9 * e9 + g10 * e10 + g11 * e11 + g12 * e12 + g13 * e13 + g14 * e14 + g15 * e15)
+        value = ((2 * count - 7) << YCAL_FRAC) + ((fir + (1 << (shift - 1))) >> shift)
+        value = min(max(value, -high - 1), high)
+        out[n] = value
+        (e15, e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1) = (
+            e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1, eps)
 
         # SET POSITION AND OVERLOAD RUNS
         position = 0 if sel != previous else (position + 1) & full
@@ -214,8 +268,9 @@ def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
         overload = run_high == OVERLOAD_RUN or run_low == OVERLOAD_RUN
 
         # BAND-PASS
-        # Arithmetic rather than a branch for s, because SWAP is random and a branch mispredicts.
-        y = (2 * count - 7) << FILTER_FRAC
+        # y is the corrected word at the filter's precision; s is formed by arithmetic rather than a
+        # branch, because SWAP is random and a branch mispredicts.
+        y = value >> (YCAL_FRAC - FILTER_FRAC)
         s = ((2 * swap - 1) * (2 * ((word >> max(sel - 1, 0)) & 1) - 1) * np.int64(sel != 0)) << FILTER_FRAC
         lp = ylp2 + ((F2 * ybp2) >> COEF_SHIFT)
         hp = ybp1 - lp - ((Q2 * ybp2) >> COEF_SHIFT)
@@ -241,74 +296,24 @@ def _update(counts, sels, swaps, state, error, valid, frames, events, set_bits):
                 overloaded = overloaded or overload
             if position == full and not overloaded:
                 events[found, 3] = _finish(sel, total, error, valid, frames, set_bits)
-                events[found, 0] = state[16] + n + FINISH_LATENCY
+                events[found, 0] = start + n + FINISH_LATENCY
                 events[found, 1] = sel
                 events[found, 2] = error[sel]
+                queue[queue_at[1], 0] = events[found, 0]
+                queue[queue_at[1], 1] = sel
+                queue[queue_at[1], 2] = error[sel]
+                queue_at[1] += 1
                 found += 1
     state[0], state[1], state[2], state[3] = ylp1, ybp1, ylp2, ybp2
     state[4], state[5], state[6], state[7] = slp1, sbp1, slp2, sbp2
     state[8], state[9], state[10], state[11] = sf1, sf2, total, overloaded
     state[12], state[13], state[14], state[15] = run_high, run_low, position, previous
     state[16] += counts.shape[0]
-    return found
-
-
-# CORRECTION
-@numba.njit(cache=False)
-def _eps_table(error, valid, table):
-    # eps at table[128 parked + code], parked being the unit swapped out (0 for none), less the
-    # mean of the seven errors times y
-    total = 0
-    for unit in range(1, 8):
-        if valid[unit] == 1:
-            total += error[unit]
-    mean = (total * MEAN_RECIP + (1 << 15)) >> 16
-    shift = ERROR_FRAC - EPS_FRAC
-    for parked in range(8):
-        for word in range(128):
-            eps = -mean * (2 * POPCOUNT[word] - 7)
-            for unit in range(1, 8):
-                if valid[unit] == 1 and unit != parked:
-                    eps += error[unit] if (word >> (unit - 1)) & 1 else -error[unit]
-            table[128 * parked + word] = (eps + (1 << (shift - 1))) >> shift
-
-
-# state: 0 samples so far, 1-15 eps(n-1) to eps(n-15)
-@numba.njit(cache=False)
-def _correct(counts, sels, swaps, out, state, error, valid, events):
-    table = np.empty(1024, dtype=np.int64)
-    _eps_table(error, valid, table)
-    next_event = 0
-    start = state[0]
-    shift = EPS_FRAC + G_FRAC - YCAL_FRAC
-    high = (1 << (YCAL_BITS - 1)) - 1
-    (g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15) = (
-        G[1], G[2], G[3], G[4], G[5], G[6], G[7], G[8], G[9], G[10], G[11], G[12], G[13], G[14], G[15])
-    (e1, e2, e3, e4, e5, e6, e7, e8, e9, e10, e11, e12, e13, e14, e15) = (
-        state[1], state[2], state[3], state[4], state[5], state[6], state[7], state[8], state[9], state[10],
-        state[11], state[12], state[13], state[14], state[15])
-    for n in range(counts.shape[0]):
-        while next_event < events.shape[0] and events[next_event, 0] <= start + n:
-            error[events[next_event, 1]] = events[next_event, 2]
-            valid[events[next_event, 1]] = 1
-            next_event += 1
-            _eps_table(error, valid, table)
-        word = np.int64(counts[n])
-        count = POPCOUNT[word]
-        eps = table[128 * np.int64(sels[n]) * np.int64(swaps[n]) + word]
-
-        # Taps in registers; a history array in memory runs several times slower.
-        fir = (g1 * e1 + g2 * e2 + g3 * e3 + g4 * e4 + g5 * e5 + g6 * e6 + g7 * e7 + g8 * e8
-               + g9 * e9 + g10 * e10 + g11 * e11 + g12 * e12 + g13 * e13 + g14 * e14 + g15 * e15)
-        value = ((2 * count - 7) << YCAL_FRAC) + ((fir + (1 << (shift - 1))) >> shift)
-        out[n] = min(max(value, -high - 1), high)
-        (e15, e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1) = (
-            e14, e13, e12, e11, e10, e9, e8, e7, e6, e5, e4, e3, e2, e1, eps)
-    (state[1], state[2], state[3], state[4], state[5], state[6], state[7], state[8], state[9], state[10],
-        state[11], state[12], state[13], state[14], state[15]) = (
+    (eps_history[0], eps_history[1], eps_history[2], eps_history[3], eps_history[4], eps_history[5],
+        eps_history[6], eps_history[7], eps_history[8], eps_history[9], eps_history[10], eps_history[11],
+        eps_history[12], eps_history[13], eps_history[14]) = (
         e1, e2, e3, e4, e5, e6, e7, e8, e9, e10, e11, e12, e13, e14, e15)
-    state[0] += counts.shape[0]
-    return next_event
+    return found
 
 
 def thermometer(count):
@@ -320,7 +325,7 @@ def thermometer(count):
 
 
 class Calibrator:
-    """coutrim_cal from reset: sequence, estimator and error store, and the corrected output."""
+    """coutrim_cal from reset: sequence, correction, the estimator on the corrected word and the error store."""
 
     def __init__(self, set_bits=20):
         if set_bits < MIN_SET_BITS:
@@ -329,13 +334,12 @@ class Calibrator:
         self.sequence_state = np.array([LFSR_SEED, 0, 0], dtype=np.int64)
         self.update_state = np.zeros(17, dtype=np.int64)
         self.store = np.zeros((3, 8), dtype=np.int64)          # error, valid, frames; unit 0 unused
-        self.events = np.zeros((0, 4), dtype=np.int64)       # edge, unit, stored error, estimate
         self.estimates = []                                   # (unit, estimate) of every set kept
-        self.correct_state = np.zeros(G_TAPS, dtype=np.int64)
-        self.correct_errors = np.zeros(8, dtype=np.int64)
+        self.eps_history = np.zeros(G_TAPS - 1, dtype=np.int64)
+        self.correct_errors = np.zeros(8, dtype=np.int64)     # the correction's copy, written late
         self.correct_valid = np.zeros(8, dtype=np.int64)
-        self.recent = np.zeros((3, 0), dtype=np.int8)           # count, sel, swap of the last G_TAPS - 1 cycles
-        self.lead_in = self.recent
+        self.queue = np.zeros((0, 3), dtype=np.int64)        # edge, unit, error of writes to come
+        self.last = None                                      # the last chunk and its Y_CAL
 
     def sequence(self, cal_en, cycles=None):
         """SEL and SWAP after each of the next rising edges, for CAL_EN taken at those edges."""
@@ -370,39 +374,30 @@ class Calibrator:
         return self.correct_code(thermometer(count), sel, swap)
 
     def update_code(self, count, sel, swap, cal_en):
-        """Run the estimator and the error store over a chunk of CODE words and their SEL, SWAP and CAL_EN."""
+        """Run the correction, the estimator and the error store over a chunk of CODE words and their SEL, SWAP and CAL_EN."""
         count, sel, swap = self._chunk(count, sel, swap, cal_en)
-        self.lead_in = self.recent
-        tail = np.stack([count[-(G_TAPS - 1):], sel[-(G_TAPS - 1):], swap[-(G_TAPS - 1):]])
-        self.recent = np.concatenate([self.recent, tail], axis=1)[:, -(G_TAPS - 1):]
-        events = np.zeros(((count.shape[0] >> MIN_SET_BITS) + 2, 4), dtype=np.int64)
+        room = (count.shape[0] >> MIN_SET_BITS) + 2
+        events = np.zeros((room, 4), dtype=np.int64)
+        queue = np.concatenate([self.queue, np.zeros((room, 3), dtype=np.int64)])
+        queue_at = np.array([0, self.queue.shape[0]], dtype=np.int64)
+        out = np.zeros(count.shape[0], dtype=np.int64)
         found = _update(count, sel, swap, self.update_state, self.store[0], self.store[1], self.store[2], events,
-                        self.set_bits)
-        self.events = np.concatenate([self.events, events[:found]])
+                        self.set_bits, self.eps_history, self.correct_errors, self.correct_valid, queue, queue_at,
+                        out)
+        self.queue = queue[queue_at[0]:queue_at[1]].copy()
         self.estimates.extend((int(unit), int(estimate)) for _, unit, _, estimate in events[:found])
+        self.last = (count.copy(), sel.copy(), swap.copy(), out)
 
     def correct_code(self, count, sel, swap):
-        """Y_CAL for the chunk last given to update(), after the edge that takes each code.
+        """Y_CAL, after the edge that takes each code, for the chunk last given to update().
 
-        Integers with YCAL_FRAC fraction bits. Chunks that update() saw but correct() did not are
-        skipped with their last codes as a lead-in, so the output stays bit-true with the logic.
+        Integers with YCAL_FRAC fraction bits. The logic corrects every code, so update() computes
+        Y_CAL as it goes and this returns it, once.
         """
         count, sel, swap = self._chunk(count, sel, swap)
-        start = int(self.update_state[16]) - count.shape[0]
-        if start < self.correct_state[0]:
+        if self.last is None or not all(np.array_equal(a, b) for a, b in zip((count, sel, swap), self.last[:3])):
             raise ValueError("correct() takes the chunk last given to update(), once")
-        if start > self.correct_state[0]:
-            self.correct_state[0] = start - self.lead_in.shape[1]
-            self.correct_state[1:] = 0
-            self._run_correct(*self.lead_in)
-        return self._run_correct(count, sel, swap)
-
-    def _run_correct(self, count, sel, swap):
-        out = np.zeros(count.shape[0], dtype=np.int64)
-        used = _correct(np.ascontiguousarray(count), np.ascontiguousarray(sel), np.ascontiguousarray(swap), out,
-                        self.correct_state, self.correct_errors, self.correct_valid,
-                        np.ascontiguousarray(self.events))
-        self.events = self.events[used:]
+        out, self.last = self.last[3], None
         return out
 
     def correct_float(self, count, sel, swap):

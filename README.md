@@ -79,7 +79,7 @@ Figures marked pending or missed are listed with their reasons and attempts in `
 | CODE[6:0] | out | thermometer code as the DACs used it, from the latch pairs, changing on the falling edge |
 | VDDA, VSSA | supply | 1.62 V to 1.98 V |
 
-The calibration logic coutrim_cal (`rtl/coutrim_cal.sv`, on VDDD) takes CLK, RST_N, CAL_EN and CODE[6:0] on the rising edge and drives SEL, SWAP and Y_CAL[15:0] (signed, 12 fraction bits, in DAC units). It steps SEL through units 1 to 7 every 2^20 cycles and holds SWAP at 0 while SEL is 0. It correlates the band-passed code with the band-passed swap sign over each set, stores the seven errors with valid bits and averages them over frames, discards a set in which the code sat at full scale for four cycles, and corrects each word with the errors less their mean through the outer-DAC-to-code response g (16 taps). Because of the discarded sets, the calibration stores errors only while the input stays well below full scale. CAL_EN low drops the set in progress and keeps the stored errors. The arithmetic is in `doc/notes/calibration-arithmetic.md`.
+The calibration logic coutrim_cal (`rtl/coutrim_cal.sv`, on VDDD) takes CLK, RST_N, CAL_EN and CODE[6:0] on the rising edge and drives SEL, SWAP and Y_CAL[15:0] (signed, 12 fraction bits, in DAC units). It steps SEL through units 1 to 7 every 2^20 cycles and holds SWAP at 0 while SEL is 0. It correlates the band-passed corrected word with the band-passed swap sign over each set, so that a set measures what the stored error still misses, stores the seven errors with valid bits and averages them over frames, discards a set in which the code sat at full scale for four cycles, and corrects each word with the errors less their mean through the outer-DAC-to-code response g (16 taps). Because of the discarded sets, the calibration stores errors only while the input stays well below full scale. CAL_EN low drops the set in progress and keeps the stored errors. The arithmetic is in `doc/notes/calibration-arithmetic.md`.
 
 ## Set-up and use
 

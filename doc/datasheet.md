@@ -81,7 +81,7 @@ The thermal noise is an estimate. ngspice has no periodic noise analysis and its
 
 ## Calibration
 
-Each frame takes the seven units in turn for 2^20 cycles each (0.36 s at 20.48 MHz). The first estimate of a unit is loaded, later ones are averaged with equal weights up to sixteen frames and with a weight of 1/16 after that. A set in which the code sat at full scale for four cycles is discarded. The calibration therefore stores errors only while the input stays well below full scale. With a -1 dBFS input from power-up it fails: every set is discarded and no error is stored. The correction uses the seven errors less their mean, so the spare's own error is a gain error of the channel, and sixteen taps of the loop's outer-DAC-to-code response.
+Each frame takes the seven units in turn for 2^20 cycles each (0.36 s at 20.48 MHz). Each set correlates the corrected output word with the unit's signed swap bit, so it measures what the stored error still misses. The first estimate of a unit is loaded; each later one moves the stored error by 1/n of itself up to sixteen frames and by 1/16 after that, which averages the errors that the sets imply with equal weights. A set in which the code sat at full scale for four cycles is discarded. The calibration therefore stores errors only while the input stays well below full scale. With a -1 dBFS input from power-up it fails: every set is discarded and no error is stored. The correction uses the seven errors less their mean, so the spare's own error is a gain error of the channel, and sixteen taps of the loop's outer-DAC-to-code response.
 
 With a -3 dBFS tone the largest miss of a stored error, taken less the mean of the misses, is 198 to 427 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run. At 2% mismatch the calibrated SNDR is within 1.62 dB of the mismatch-free loop on eleven of them and 2.02 dB below it on one (tt, mismatch sample 3), against the 2 dB of row cal_loss_2pct. The model's record is taken while the calibration goes on, so a run gives one trajectory: the same blocks on other trajectories moved the loss at 2% by about 1 dB, and one sample's blocks (small OTA1 offset) lose 1.6 to 3.2 dB at slow. That sample is in the pending list, and the cause is not yet found. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep).
 
