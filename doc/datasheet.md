@@ -83,7 +83,7 @@ The thermal noise is an estimate. ngspice has no periodic noise analysis and its
 
 Each frame takes the seven units in turn for 2^20 cycles each (0.36 s at 20.48 MHz). Each set correlates the corrected output word with the unit's signed swap bit, so it measures what the stored error still misses. The first estimate of a unit is loaded; each later one moves the stored error by 1/n of itself up to sixteen frames and by 1/16 after that, which averages the errors that the sets imply with equal weights. A set in which the code sat at full scale for four cycles is discarded. The calibration therefore stores errors only while the input stays well below full scale. With a -1 dBFS input from power-up it fails: every set is discarded and no error is stored. The correction uses the seven errors less their mean, so the spare's own error is a gain error of the channel, and sixteen taps of the loop's outer-DAC-to-code response.
 
-With a -3 dBFS tone the largest miss of a stored error, taken less the mean of the misses, is 198 to 427 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run. At 2% mismatch the calibrated SNDR is within 1.62 dB of the mismatch-free loop on eleven of them and 2.02 dB below it on one (tt, mismatch sample 3), against the 2 dB of row cal_loss_2pct. The model's record is taken while the calibration goes on, so a run gives one trajectory: the same blocks on other trajectories moved the loss at 2% by about 1 dB, and one sample's blocks (small OTA1 offset) lose 1.6 to 3.2 dB at slow. That sample is in the pending list, and the cause is not yet found. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep).
+With a -3 dBFS tone the largest miss of a stored error, taken less the mean of the misses, is 198 to 427 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run. At 2% mismatch the calibrated SNDR is within 1.62 dB of the mismatch-free loop on eleven of them and 2.02 dB below it on one (tt, mismatch sample 3), against the 2 dB of row cal_loss_2pct. The model's record is taken while the calibration goes on, so a run gives one trajectory: the same blocks on other trajectories moved the loss at 2% by about 1 dB, and one sample's blocks (small OTA1 offset) lose 1.6 to 3.2 dB at slow. That sample is in the pending list, and the cause is not yet found. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit 22be93e, 03:21 UTC on 22 December 2026).
 
 ![Largest miss of a stored error against frames](plots/convergence.png)
 
@@ -91,7 +91,7 @@ With a -3 dBFS tone the largest miss of a stored error, taken less the mean of t
 
 ## Signal range
 
-SNDR against input level, with 1% mismatch calibrated at -3 dBFS and the errors then held (model, tt, `make datasheet` on the tree of commit cd3b571, 23:43 UTC on 20 December 2026, whose model and logic arithmetic the later commits keep). The loop is stable up to -1 dBFS (75.9 dB) and overloads at full scale (56.7 dB at 0 dBFS).
+SNDR against input level, with 1% mismatch calibrated at -3 dBFS and the errors then held (model, tt, `make datasheet` on the tree of commit 22be93e, 03:21 UTC on 22 December 2026). The loop is stable up to -1 dBFS (76.0 dB) and overloads at full scale (56.7 dB at 0 dBFS).
 
 ![SNDR against input level](plots/sndr_amplitude.png)
 
@@ -99,7 +99,7 @@ SNDR against input level, with 1% mismatch calibrated at -3 dBFS and the errors 
 
 ## Supply rejection
 
-The loop filter's input-referred rejection of VDDA is measured by .ac with the codes held, a bench-only 1 kH inductor across each integrator capacitor to set DC, fixed-seed mismatch and the extracted DAC. The input driver is centred on the VCM pin: its common-mode input is the pin, which carries 50 pF, so whatever the pin carries at the supply frequency reaches the input. The table gives 300 kHz; the curve is one nominal run at tt, four units high and three low (the psr_sweep bench of `make datasheet`, run alone on the tree of commit 781aa1f at 19:04 UTC on 21 December 2026, and `plot_psr` of `doc/plots/plots.py`).
+The loop filter's input-referred rejection of VDDA is measured by .ac with the codes held, a bench-only 1 kH inductor across each integrator capacitor to set DC, fixed-seed mismatch and the extracted DAC. The input driver is centred on the VCM pin: its common-mode input is the pin, which carries 50 pF, so whatever the pin carries at the supply frequency reaches the input. The table gives 300 kHz; the curve is one nominal run at tt, four units high and three low (the psr_sweep bench of `make datasheet` on the tree of commit 22be93e at 03:21 UTC on 22 December 2026, and `plot_psr` of `doc/plots/plots.py`).
 
 ![Supply rejection against frequency](plots/psr.png)
 
