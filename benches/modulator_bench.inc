@@ -90,9 +90,13 @@ XBSW swap_l 0 0 vddd vddd swap sky130_fd_sc_hd__buf_2
 .ic v(xdut.xodac.xpark6.m1) = 0 v(xdut.xodac.xpark7.m1) = 0
 .ic v(xdut.xquant.qb1) = 0 v(xdut.xquant.qb2) = 0 v(xdut.xquant.qb3) = 0
 .ic v(xdut.d4) = 0 v(xdut.d5) = 0 v(xdut.d6) = 0 v(xdut.d7) = 0
-* The VCM pin, the tap and the pin buffer's inner nodes start near their operating point. With
-* the buffer's NMOS output stage, bypass let the search at tt end in a dead state like these
-* (0.40 A from VDDA, the pin at 0.18 V); with these levels it finds the live state at every corner.
+* The VCM pin, the tap, the pin buffer's inner nodes, the references with their sense taps and the
+* reference drivers' source bias start near their operating point. Without them the search with
+* bypass can end in a dead state (0.35 to 0.45 A from VDDA, VREFP near 0.55 V, the drivers' source
+* diode PD pulled low); with them it finds the live state at every corner.
 .nodeset v(vcm) = 0.9 v(xdut.cm) = 0.9
 .nodeset v(xdut.xbias.xvcm.tail) = 1.15 v(xdut.xbias.xvcm.d1) = 0.52 v(xdut.xbias.xvcm.y) = 0.52
+.nodeset v(xdut.vrefp) = 1.2 v(xdut.vrefn) = 0.6 v(xdut.xbias.fbp) = 0.6 v(xdut.xbias.fbn) = 0.3
+.nodeset v(xdut.xbias.xbufp.pd) = {vdd - 0.65} v(xdut.xbias.xbufn.pd) = {vdd - 0.65}
+.nodeset v(xdut.xbias.pt) = {vdd - 0.75} v(xdut.xbias.nf) = 0.67
 

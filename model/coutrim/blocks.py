@@ -424,8 +424,11 @@ def measure_chain(workdir, common, parts, trim_code, noise_trim_code, supply):
 # QUANTIZER
 SEARCH_START = 0.256                          # V, first step; reaches a comparator wired 0.4 V off
 SEARCH_STEPS = 9                              # down to 1 mV
-STAIR_UP = np.arange(-2.5, 2.6, 1.0) * 1e-3   # V about the value found, one level a clock edge
-STAIR_DOWN = np.arange(1.5, -2.6, -1.0) * 1e-3
+# V about the value found, one level a clock edge. A comparator can trip up to about 2 mV away from
+# its last search decision once the large steps of the search have settled inside it, so the
+# staircase reaches 4.5 mV either way.
+STAIR_UP = np.arange(-4.5, 4.6, 1.0) * 1e-3
+STAIR_DOWN = np.arange(3.5, -4.6, -1.0) * 1e-3
 CLOCK_PERIOD = 48.828125e-9
 SET_DELAY = 20e-9                             # a level changes this long after the edge before its own
 DECIDED = 15e-9                               # decisions are read this long after their edge
