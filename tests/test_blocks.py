@@ -186,6 +186,30 @@ def test_trip_points_known_answer():
     assert width[1] > 0 > width[3]
 
 
+def test_trip_points_of_a_wavering_comparator():
+    # 1 mV levels; the rising run has three lows and one stray high, so its trip point is after the
+    # third level whatever the order, and the falling run the same with its highs.
+    up = len(blocks.STAIR_UP)
+    rising_in = np.arange(up) * 1e-3
+    falling_in = rising_in[-2::-1]
+    inputs = np.concatenate([rising_in, falling_in])
+    steady = np.concatenate([rising_in > 2.5e-3, falling_in > 1.5e-3]).astype(int)
+    wavering = steady.copy()
+    wavering[1], wavering[3] = 1, 0                         # a high before the trip point, a low after
+    wavering[up + 3], wavering[up + 7] = 0, 1
+    for decisions in (steady, wavering):
+        rise, fall = blocks.trip_points(inputs, decisions)
+        assert rise == pytest.approx(2.5e-3) and fall == pytest.approx(1.5e-3)
+    never = steady.copy()
+    never[up - 1] = 0                                       # the rising run ends low
+    with pytest.raises(BlockError, match="rising"):
+        blocks.trip_points(inputs, never)
+    early = steady.copy()
+    early[-1] = 1                                           # the falling run ends high
+    with pytest.raises(BlockError, match="falling"):
+        blocks.trip_points(inputs, early)
+
+
 def test_trip_points_refuse_a_missed_search():
     found = np.zeros(7)
     found[2] = 10e-3                                        # the staircase misses the trip point

@@ -463,18 +463,22 @@ def trip_points(inputs, decisions):
     """Rising and falling trip points from the staircase's inputs and decisions, one comparator.
 
     inputs and decisions hold one value per staircase edge: the rising run first, then the falling one.
+    Each run must start on one side of the trip point and end on the other. A comparator whose
+    decisions go back and forth near its trip point is taken where its lows and highs balance: the
+    rising trip point lies after as many levels as the run has lows, the falling one after as many as
+    it has highs, which is the edge where a single step would be.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=int)
     up = len(STAIR_UP)
     rising, falling = decisions[:up], decisions[up - 1:]
-    if rising[0] != 0 or rising[-1] != 1 or np.any(np.diff(rising) < 0):
-        raise BlockError(f"rising staircase does not trip once: decisions {rising.tolist()}")
-    if falling[0] != 1 or falling[-1] != 0 or np.any(np.diff(falling) > 0):
-        raise BlockError(f"falling staircase does not trip once: decisions {falling.tolist()}")
-    first_high = int(np.argmax(rising))
+    if rising[0] != 0 or rising[-1] != 1:
+        raise BlockError(f"rising staircase does not trip: decisions {rising.tolist()}")
+    if falling[0] != 1 or falling[-1] != 0:
+        raise BlockError(f"falling staircase does not trip: decisions {falling.tolist()}")
+    first_high = int(np.sum(rising == 0))
     rise = 0.5 * (inputs[first_high - 1] + inputs[first_high])
-    first_low = up - 1 + int(np.argmin(falling))
+    first_low = up - 1 + int(np.sum(falling == 1))
     fall = 0.5 * (inputs[first_low - 1] + inputs[first_low])
     return rise, fall
 

@@ -24,7 +24,7 @@ The rc deck runs whenever rc, ota, ota1_grid, noise or dynamic is asked for, bec
 - OTA1's static error is the differential summing-node voltage (S1P - S1N) against the differential output swing (X1P - X1N) and the differential pin current (P less N, out of the OTA). Bench-only current sources at OTA1's outputs hold the pin current at its set value whatever the load takes, so swing and current are set apart at DC. The grid is 7 swings from -0.6 to 0.6 V by 5 currents from -24 to 24 uA. `ota1_offset_v` is the fitted constant and `ota1_fit` holds a1, a2, a3, b1, b2, b3 and c of a1 v + a2 v^2 + a3 v^3 + b1 i + b2 i^2 + b3 i^3 + c v i, in V, A and their powers. With R2 as the only DC load, 1 / (a1 + b1 / R2) gives back `ota1_gain` within 0.3% at tt and slow and 0.8% at fast.
 - The noise run raises the servo inductors to 1 GH, so the servos are open from 1 kHz up, sets the bank to the code for 105 C, and overrides the header's temperature with `option temp = 105` inside the control block, for this analysis only. `.noise` from the differential input to OTA2's output (dec 10, 1 kHz to 400 kHz, default solver) gives the input-referred density, which is averaged over 1 kHz to 320 kHz. OTA2, R2 and the inner DAC are referred back through the first integrator by the same run. Each device's contribution is summed into the groups printed beside `noise_v2_hz`. The run is refused unless Rin's share lies within 0.7 to 1.4 of 2 x 4kTR for 31.4 kOhm at 105 C, which shows that the poly resistors make noise. This is an estimate from .noise of a clocked circuit, with the DACs at one held code.
 
-**comparator.** The bias block with its reference drivers, the ladder and the reference load of both DACs (two 19.69 kOhm resistors), the clock through clkbuf, and seven comparators each driven from its own input behind 1 kOhm per side, each loaded by its data latch pair. The ladder and the threshold inputs of each comparator are taken from the quantizer subcircuit of spice/quantizer.sp when the deck is written, so that a wiring fault there reaches the model. The eight park latch pairs are replaced by their clock pin capacitance (2.9 fF on CK, 2.6 fF on CKB each, small-signal at tt), because their switching added 60% to the run. A successive approximation (nine steps from 256 mV, which reaches a comparator wired to the threshold 0.4 V away) brings each input within 1 mV of its trip point. A common staircase then adds 1 mV steps from -4.5 to +4.5 mV and back to -4.5 mV. The rising trip point is the midpoint of the last low and first high input of the rising run and the falling trip point that of the falling run, so both have about 1 mV of resolution. `comparator_offset_v` is their mean less the ideal threshold (-0.6 to 0.6 V), so it includes the ladder's and references' gain error, and `comparator_hysteresis_v` is rising less falling. `comparator_offset_tap_v` is the same mean less the actual tap difference (`ladder_threshold_v`), the comparator's own offset, for a model that scales the thresholds by `ref_gain` itself. Note that with mismatch the reference gain error is large at the outer thresholds (a sample at tt read `ref_gain` 0.970, 18 mV at 0.6 V), so the model must use one of the two offsets and never add `ref_gain` to `comparator_offset_v`. The search ends on whole millivolts about the ideal threshold, so `comparator_offset_v` reads in steps of 1 mV. A comparator that does not trip exactly once on each run of the staircase stops the run.
+**comparator.** The bias block with its reference drivers, the ladder and the reference load of both DACs (two 19.69 kOhm resistors), the clock through clkbuf, and seven comparators each driven from its own input behind 1 kOhm per side, each loaded by its data latch pair. The ladder and the threshold inputs of each comparator are taken from the quantizer subcircuit of spice/quantizer.sp when the deck is written, so that a wiring fault there reaches the model. The eight park latch pairs are replaced by their clock pin capacitance (2.9 fF on CK, 2.6 fF on CKB each, small-signal at tt), because their switching added 60% to the run. A successive approximation (nine steps from 256 mV, which reaches a comparator wired to the threshold 0.4 V away) brings each input within 1 mV of its trip point. A common staircase then adds 1 mV steps from -4.5 to +4.5 mV and back to -4.5 mV. The rising trip point is the midpoint of the last low and first high input of the rising run and the falling trip point that of the falling run, so both have about 1 mV of resolution. `comparator_offset_v` is their mean less the ideal threshold (-0.6 to 0.6 V), so it includes the ladder's and references' gain error, and `comparator_hysteresis_v` is rising less falling. `comparator_offset_tap_v` is the same mean less the actual tap difference (`ladder_threshold_v`), the comparator's own offset, for a model that scales the thresholds by `ref_gain` itself. Note that with mismatch the reference gain error is large at the outer thresholds (a sample at tt read `ref_gain` 0.970, 18 mV at 0.6 V), so the model must use one of the two offsets and never add `ref_gain` to `comparator_offset_v`. The search ends on whole millivolts about the ideal threshold, so `comparator_offset_v` reads in steps of 1 mV. A comparator that does not trip on a run of the staircase (it starts or ends on the wrong side) stops the run; one whose decisions go back and forth near its trip point is taken where its lows and highs balance.
 
 **dac.** The bias block with the ladder, both cores and the summing nodes held at the bias block's VCM by sources. One DC sweep sets the latch levels (behind 1 kOhm) step by step: outer unit k alone in use with its data low and high at steps 2k and 2k + 1, the others parked, then the inner units turned high one by one. The unit current is a quarter of the change of the differential output current, as in dac_units. `outer_unit_error` (units 0 to 7, the spare first) and `inner_unit_error` (units 1 to 7) are relative to their own means, and `ref_gain` is (VREFP - VREFN) / 0.6 V at the first step. Tolerances are tightened to reltol = 1e-6 for the sweep, because without mismatch the default tolerances left errors of 0.2%.
 
@@ -128,3 +128,4 @@ Tried and dropped:
 - C1 and C2 first read 1% to 2% high and the fast residual read 4.98% against 3.71% in rc_trim, because the capacitance was read at the driven side, where the plate's parasitic to the substrate adds to it. Reading it at the summing-node side fixed it.
 - A nested DC sweep of swing and current took 45 s at tt for 169 points and 42 s at slow for 49, because ngspice starts every outer step from a fresh operating point (about 1000 Newton iterations at slow). One sweep of an index that walks the grid avoids it. Newton still needs about 300 iterations per volt of swing at slow, so the grid was cut to 35 points, and the walk goes back and forth in current at each swing, so that the swing moves only 1.2 V in all.
 - In the CI run of defb621 the comparator deck of fast, mismatch sample 1 stopped the model run: comparator 1 did not trip on the rising staircase, which then reached 2.5 mV either side of the search's end. Its last search decision was high at -586.2 mV, but over the staircase it tripped between -584.7 and -583.7 mV, while VREFP and VREFN held within 0.1 mV: once the large steps of the search had settled inside the comparator, its trip point had moved by about 2 mV. The staircase now reaches 4.5 mV either way (eight more edges), and the same deck then reads a rising trip point of -584.2 mV and 1 mV of hysteresis. A comparator whose trip points both fall inside the former 2.5 mV gives the same figures as before.
+- In the same CI run the planted comparator fault's copy of that deck stopped on comparator 1's falling run, which read high, high, high, high, low, high, low: the same comparator's decisions go back and forth within about 1 mV of its trip point. Each run now only has to start on one side and end on the other, and the trip point lies after as many levels as the run has decisions on its first side, which is where a single step would be; for a run with one step the figure is as before. The faulted deck then reads comparator 5 at -393 mV, and the unfaulted one as before.
