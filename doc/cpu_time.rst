@@ -2,7 +2,7 @@ Run times
 =========
 
 We record the time of one run of each bench and the wall time of the whole CI run. The
-table gives, for the CI run of commit 0879a35, the wall time of each run from the creation of
+table gives, for the CI run of commit 8e715c3, the wall time of each run from the creation of
 its deck to the last file it wrote, which bounds its CPU time from above (single-thread
 ngspice, 8 cores, 8 to 10 processes running, the flow on eight threads of its own). Where a
 bench was also timed alone or in a small batch, the user CPU seconds are in the notes. CPU
@@ -18,109 +18,119 @@ limits.
      - Sum in CI (min)
      - Notes
    * - agree_dc
-     - 402 to 491 s
+     - 295 to 338 s
      - 15
-     - 110.4
+     - 79.4
      - the whole modulator over 24 + 128 cycles at five DC inputs a corner, and the model
        with the rc, ota, comparator and dac decks of its blocks
    * - modulator
-     - 919 to 1042 s
+     - 639 to 693 s
      - 3
-     - 48.5
-     - 352 cycles, 2.6 to 3.0 s a cycle of wall time in CI
+     - 33.3
+     - 352 cycles, 1.8 to 2.0 s a cycle of wall time in CI
    * - comparator
-     - 54 to 106 s
+     - 29 to 53 s
      - 33
-     - 42.2
+     - 22.4
      - successive approximation on all seven comparators
    * - model
-     - 165 to 191 s
+     - 97 to 124 s
      - 12, and 12 in the comparator fault
-     - 35.2
-     - the runs printed 161 to 187 s of CPU (block decks and model loop, ngspice children
-       included), against the 90 s aimed at (row model_cpu); the dynamic DAC deck is 65 to
-       80 s of it
+     - 22.3
+     - the runs printed 95 to 122 s of CPU (block decks and model loop, ngspice children
+       included), against the 90 s aimed at (row model_cpu); the dynamic DAC deck is 32 to
+       59 s of it, the model's loops 14 to 19 s
    * - agree_sine
-     - 432 to 465 s
+     - 296 to 326 s
      - 3
-     - 22.6
+     - 15.4
      - as agree_dc, -3 dBFS at fs/256
-   * - ota1_loop, ota2_loop
-     - 71 to 123 s
-     - 12, and 6 in the OTA1 fault
-     - 18.8
-     - three output levels, four loop operating points each
+   * - flow
+     - 642 s
+     - 1
+     - 10.7 (on eight threads)
+     - the stock OpenROAD flow of coutrim_cal, 6,056 cells; it shares the cores with the
+       project benches queued after it (alone on eight cores: 437 s)
    * - psr_codes, psr
-     - 2 to 43 s
+     - 2 to 46 s
      - 96
-     - 16.7
+     - 11.5
      - one operating point and one ``.ac`` a code from a stored starting point, the input
        driver on the VCM pin
-   * - flow
-     - 884 s
-     - 1
-     - 14.7 (on eight threads)
-     - the stock OpenROAD flow of coutrim_cal, 5,916 cells; it starts after the runs of
-       every locked row before it and shares the cores with the project benches queued
-       after it
+   * - ota1_loop, ota2_loop
+     - 25 to 48 s
+     - 12, and 6 in the OTA1 fault
+     - 7.4
+     - three output levels, four loop operating points each
    * - dac_dynamic, dac_select
-     - 88 to 121 s
+     - 54 to 101 s
      - 6
-     - 10.3
+     - 7.9
      - the real outer-DAC path on the drawn core; every SEL and SWAP pair
    * - startup
-     - 41 to 66 s
+     - 19 to 26 s
      - 6
-     - 5.3
+     - 2.2
      - both integrators, quantizer, bias block and the VCM pin at its design load
    * - dac_units
-     - 4 to 8 s
+     - 3 to 5 s
      - 30, and 30 in the fault
-     - 3.0
+     - 1.7
      - 30 mismatch samples at tt on the drawn core
    * - comparator_cm
-     - 23 to 26 s
+     - 15 to 19 s
      - 3
-     - 1.2
+     - 0.9
      - trip points of the seven comparators at both input common modes
    * - vcm_load
-     - 18 to 23 s
+     - 8 to 15 s
      - 3
-     - 1.0
+     - 0.6
      - one copy of the bias block and both OTAs, three pin loads in one sweep
    * - logic
-     - 49 s
+     - 28 s
      - 1, and 1 in the fault
-     - 0.8
+     - 0.5
      - Icarus against the model bit for bit, and the reset test
-   * - bias_loops, rc_trim, ref_ripple
-     - 1 to 4 s
-     - 18
-     - 0.6
+   * - cal_loss_case
+     - 24 s
+     - 1
+     - 0.4
+     - six trajectories of the stored case on two processes (about 12 s of CPU each)
+   * - bias_loops
+     - 3 to 5 s
+     - 6
+     - 0.4
+     - fourteen loop copies (seven loops, two cuts each), 100 points a decade
+   * - rc_trim, ref_ripple
+     - 0.4 to 1 s
+     - 12
+     - 0.1
      -
 
-The CI run of commit 0879a35 (``.ci/run`` on a clean clone with an empty HOME and a read-only
-copy of shared/ beside it, 22:31 to 23:34 UTC on 21 December 2026, nothing else running)
-passed, with SIGNOFF OPEN for coutrim (40 of 45 items; the five open ones are the pending
-rows trim_residual, dac_transition, dac_reference_activity, dac_swap_charge and
-cal_loss_2pct) and SIGNOFF PASS for dac_core, in 3739 s (62.3 minutes) of wall time.
-``/usr/bin/time`` counted 22720 s of user and 298 s of system CPU time (384 CPU-minutes). The
-build and the tests took about two minutes, the runs of coutrim.toml 44 minutes (2639 s), its
-four planted faults 16.5 minutes (991 s, all four caught) and dac_core.toml about one minute.
-This is over the 50 minutes aimed at (pending row ci_wall_time).
+The CI run of commit 8e715c3 (``.ci/run`` on a clean clone with an empty HOME and a read-only
+copy of shared/ beside it, 05:22 to 06:04 UTC on 22 December 2026, nothing else running)
+passed, with SIGNOFF OPEN for coutrim (41 of 46 items; the five open ones are the pending
+rows cal_loss_case, dac_transition, dac_reference_activity, dac_swap_charge and
+trim_residual) and SIGNOFF PASS for dac_core, in 2510 s (41.8 minutes) of wall time. Its CPU
+time was not counted. The runs of coutrim.toml took 29.4 minutes (1765 s), its four planted
+faults 11.3 minutes (675 s, all four caught), and the build, tests and dac_core.toml the
+rest. This is under the 45 minutes kept for the project and over the 30 minutes that the
+specification aims at (pending row ci_wall_time).
 
-- The flow started after every locked row's runs had been started and shared the cores with
-  the comparator runs and the other project benches; it took 14.7 minutes (pending row
-  flow_time).
-- The fault runs share the cores out equally, two for each of the four faults. The
-  comparator fault reruns the twelve model runs two at a time, which sets the fault time.
-- The CI run of commit 294dd37 before it, whose tree differs only in the pending list and
-  documents, gave the same 385 figures and failed on cal_loss_2pct (2.02 dB at tt, mismatch
-  sample 3), which was not yet pending. It took 4177 s (69.6 minutes) of wall time and 410
-  CPU-minutes, with the flow at 1122 s and most benches slower than in the run of 0879a35.
-- The CI run of commit f0ec062 failed on one model run: at slow, mismatch sample 4, the
-  chain deck needed true gmin stepping, which the block runner refuses (note on VCM pin
-  supply rejection). It took 3711 s of wall time and 382 CPU-minutes.
+- The whole-modulator runs took 1.8 to 2.0 s a cycle of wall time, against 2.6 to 3.0 s in the
+  CI run of 0879a35; the model runs 97 to 124 s against 165 to 191 s. The machine carried no
+  other load in either run, and the trees differ in the references' sense taps, the
+  calibration's estimator, the comparator staircase and the whole-modulator nodesets; the
+  cause of the speed-up was not analysed.
+- The CI run of commit 476313e before it, whose tree differs in the comparator staircase's
+  reading and the pending list, gave the same figures and failed: the comparator fault's
+  model run at fast, mismatch sample 1 stopped on a wavering comparator, and cal_loss_2pct
+  was met under its pending row. It took 3023 s of wall time. The CI run of defb621 before
+  that stopped every whole-modulator run at its start check (note on the whole-modulator
+  dead start), in 2214 s.
+- The CI run of commit 0879a35 took 3739 s (62.3 minutes) and 384 CPU-minutes, with the flow
+  at 884 s.
 
 Earlier runs
 ------------

@@ -15,42 +15,43 @@ The loop filter is a CIFB chain of two active-RC integrators. Both DACs are NRZ 
 
 ## Results
 
-The figures below are from the CI run of commit 0879a35 (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, started 22:31 UTC on 21 December 2026). The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum, their sources and the curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads, and the model rows come from the Python model of errors and noise with its blocks simulated at the same corner.
+The figures below are from the CI run of commit 8e715c3 (`.ci/run` on a clean clone with an empty HOME and a read-only copy of shared/ beside it, started 05:22 UTC on 22 December 2026). The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum, their sources and the curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C); rows that sweep temperature run at -20 C and 105 C, and a cell gives the worst of them. The outer DAC core is simulated as drawn (Magic's extraction with wire capacitance) in every bench that holds it. Every other block is its schematic with estimated wire loads, and the model rows come from the Python model of errors and noise with its blocks simulated at the same corner.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 77.73 dB | 75.32 dB | 76.21 dB |
+| convert_tt, convert | modulator.sndr_short_db | 65 at tt, 60 | 77.62 dB | 77.69 dB | 77.75 dB |
 | power | modulator.power_mw | 4 at tt | 2.06 mW | 1.65 mW | 2.70 mW |
 | swap_path | modulator.swap_errors (351 cycles, 170 swaps) | 0 | 0 | 0 | 0 |
 | pm_ota1, pm_ota1_margin, pm_cmfb1 | ota1_loop.pm_deg, pm_cm_deg (worst of 0 and +-0.6 V) | 55 deg (pm_ota1_margin 60) | 76.2, 75.6 | 84.0, 78.5 | 67.9, 72.9 |
 | pm_ota2, pm_cmfb2 | ota2_loop.pm_deg, pm_cm_deg | 55 deg | 71.5, 82.7 | 77.6, 85.7 | 64.2, 79.7 |
-| pm_bias | bias_loops.pm_min_deg (VCM buffer at 50 pF included) | 55 deg | 62.3 | 63.9 | 61.0 |
-| startup | startup.settle_us | 20 us | 12.45 | 17.54 | 9.34 |
+| pm_bias | bias_loops.pm_min_deg, double injection (VCM buffer at 50 pF included) | 55 deg | 65.5 | 67.5 | 63.4 |
+| startup | startup.settle_us | 20 us | 14.01 | 17.69 | 9.49 |
 | startup_final | startup.final_dev_pct | 2% | 0.67 | 0.49 | 1.03 |
 | dac_spread | dac_units.spread_pct, 30 samples | 1% | 0.051 to 0.133 |  |  |
-| psr | psr.psr_db, worst of 8 samples, input driver centred on the VCM pin | 50 dB | 67.4 | 63.7 | 69.8 |
-| psr_six_high | psr_codes.psr_6h_db, as psr | 50 dB | 56.5 | 52.7 | 58.9 |
-| psr_one_high | psr_codes.psr_1h_db, as psr | 50 dB | 56.0 | 52.5 | 58.4 |
-| reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.6 | -54.8 | -59.8 |
+| psr | psr.psr_db, worst of 8 samples, input driver centred on the VCM pin | 50 dB | 66.8 | 63.3 | 68.8 |
+| psr_six_high | psr_codes.psr_6h_db, as psr | 50 dB | 56.3 | 52.7 | 58.6 |
+| psr_one_high | psr_codes.psr_1h_db, as psr | 50 dB | 56.7 | 53.0 | 59.0 |
+| reference_ripple | ref_ripple, VREFP - VREFN at 300 kHz | -50 dB | -57.7 | -54.8 | -59.8 |
 | trim_residual | rc_trim.residual_pct, code held from 27 C | 3% | 4.64 (missed) | 5.77 (missed) | 6.94 (missed) |
-| dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1607 (missed) | 2414 (missed) | 920 |
-| dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 541 (missed) | 539 (missed) | 558 (missed) |
-| dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2144 | 3183 (missed) | 1392 |
+| dac_transition | dac_dynamic.transition_ppm | 1600 ppm | 1415 | 2198 (missed) | 808 |
+| dac_reference_activity | dac_dynamic.ref_activity_ppm | 85 ppm | 410 (missed) | 444 (missed) | 471 (missed) |
+| dac_swap_charge | dac_dynamic.swap_ppm | 2800 ppm | 2173 | 3209 (missed) | 1447 |
 | select_decode | dac_select.errors | 0 | 0 | 0 | 0 |
-| comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 3.39 to 5.05 |  |  |
+| comparator_offset_1 to _7 | comparator.offsetN_mv, sigma of 30 samples | 15 mV | 3.62 to 4.47 |  |  |
 | comparator_decision, clock_edge | comparator (slowest of seven) | 5 ns, 200 ps | 0.60, 132 | 0.75, 163 | 0.52, 177 |
 | comparator_common_mode | comparator_cm.worst_mv, input common mode 50 mV either side of the ladder's, no mismatch | 15 mV | 5.81 | 7.84 | 4.60 |
 | vcm_load_trip | vcm_load.trip_shift_mv, 2 uA either way at the VCM pin | 1.5 mV | 0.000 | 0.000 | 0.000 |
 | vcm_load_headroom | vcm_load.headroom_mv, OTA1 at +0.5 V, OTA2 at +0.9 V | 50 mV | 269 | 120 | 251 |
-| sndr_cal | model.sndr_cal_db, 1% mismatch, worst of 4 seeds | 68 dB | 72.39 | 72.35 | 73.30 |
-| cal_loss_2pct | model.cal_loss_2pct_db, worst of 4 seeds | 2 dB | 2.02 (missed) | 1.62 | 0.53 |
-| agree_dc | agree_dc.code_diff_lsb, worst of 5 inputs | 0.3 LSB | 0.0156 | 0.0078 | 0.0078 |
-| agree_sine | agree_sine.code_diff_lsb | 0.3 LSB | 0.0312 | 0.0312 | 0.0625 |
+| sndr_cal | model.sndr_cal_db, 1% mismatch, worst of 4 seeds | 68 dB | 73.10 | 72.11 | 73.32 |
+| cal_loss_2pct | model.cal_loss_2pct_db, worst of 4 seeds | 2 dB | 1.56 | 1.79 | 1.43 |
+| cal_loss_case | cal_loss_case.worst_cal_loss_2pct_db, six trajectories of the stored slow sample 3 | 2 dB (project row) | 2.29 (missed) |  |  |
+| agree_dc | agree_dc.code_diff_lsb, worst of 5 inputs | 0.3 LSB | 0.0078 | 0.0156 | 0.0078 |
+| agree_sine | agree_sine.code_diff_lsb | 0.3 LSB | 0.0312 | 0.0625 | 0.0312 |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 |  |  |
 | flow_violations | flow.violations | 0 | 0 |  |  |
-| setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | 5.171, 0.513, 13.792, 0.124 |  |  |
+| setup_slow, hold_slow, setup_fast, hold_fast | flow slack, 5% derate | 0 ns | 5.187, 0.541, 13.804, 0.134 |  |  |
 
-The psr rows also pass their stretch bar of 60 dB (psr_stretch, 63.70 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.35 dB at worst). The calibrated loss at 2% mismatch scatters by about 1 dB with the loop's trajectory over the calibration frames, and on one mismatch sample it sits near or above its limit (`doc/notes/cal-loss-ota1-offset.md`). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
+The psr rows also pass their stretch bar of 60 dB (psr_stretch, 63.32 dB at worst), and the calibrated SNDR its stretch bar of 72 dB (sndr_cal_stretch, 72.11 dB at worst). The calibrated loss at 2% mismatch scatters by about 1 dB with the loop's trajectory over the calibration frames. The project row cal_loss_case keeps a draw on which it sits near or above its limit: the blocks and unit draw of slow sample 3 of an earlier tree, whose OTA1 offset puts the mismatch-free reference about 1 dB above its usual value, read 0.90 to 2.29 dB over six trajectories with the estimator on the corrected word (1.26 to 2.98 dB over eight with the former estimator on the raw code; `doc/notes/cal-loss-ota1-offset.md`). The short record's figure scatters by several dB between runs whose trajectories part (the ideal loop reads 77.6 to 86.8 dB under perturbations of a few ppm), so the 2048-cycle record below is the one to compare.
 
 The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS in its own configuration (`signoff/dac_core.toml`), and its extracted netlist with wire resistance gives a systematic spread of the eight unit currents of 0.0078% at the worst corner (fast) against 0.1% (row unit_systematic) in the CI run of e0c2432, and a core area of 29,403 um². The layout faults are caught: the 10% long unit resistor fails unit_systematic there and dac_spread in `signoff/coutrim.toml`, and a gate short fails LVS. The layout is shown below (`make layout-png`).
 
@@ -58,11 +59,11 @@ The drawn outer DAC core passes DRC (the kit's KLayout deck and Magic) and LVS i
 
 The model's long record (2^16 cycles, -3 dBFS, Hann window, 320 kHz band) gives 77.68 dB at nominal RC and 76.65 dB at RC 4.6% high (`tests/test_long_record.py`). The 2048-cycle whole-modulator runs (`make long-record`, 96 warm-up cycles, tone in bin 7, -3 dBFS, windowed FFT in the band; run of the tree of 3417da8 on the drawn core with the default tolerances, 15:17 to 18:05 UTC on 20 December 2026, about 150 CPU-minutes a corner) give 72.48 dB at tt and 75.21 dB at slow, against 76.81 dB for the model's ideal loop on the same record; at tt OTA1 swings 0.64 to 1.15 V and OTA2 0.45 to 1.34 V on each output. The same tree with the present deck's bypass and charge tolerance (19:13 to 20:36 UTC, about 80 minutes a corner) gives 73.11 dB at tt and 72.38 dB at slow. The ideal loop's own 2048-cycle figure moves between 74.0 and 82.0 dB (standard deviation 1.3 to 1.8 dB) when its amplitude or offset is moved by a few ppm, so the pairs agree within that scatter at tt and differ by about 1.6 standard deviations at slow; one pair of runs shows no loss of accuracy and cannot exclude one of about 1 dB. `make long-record` has not been run on the layout with the wider channels.
 
-The model bench also prints the SNDR without mismatch (72.79 to 74.00 dB over the corners and seeds) and before calibration at 1% mismatch (48.54 to 65.20 dB), in the same CI run. Four planted faults are `[[fault]]` entries of `signoff/coutrim.toml`, and the CI run caught all four: the +0.2 V comparator with its threshold inputs swapped (`tests/faults/comparator_swap.patch`) must fail sndr_cal (63.74 to 64.73 dB at fast in a `signoff sim` of a patched copy of the tree with its four samples), OTA1's Miller capacitors tied to the first-stage outputs, which shorts the nulling resistors (`tests/faults/ota1_rz_short.patch`), must fail pm_ota1 (36.4 to 50.3 degrees at -20 C in scratch runs of the loop deck), the 10% long unit resistor must fail dac_spread, and the wrong LFSR tap (`tests/faults/lfsr_tap.patch`) must fail the logic bench.
+The model bench also prints the SNDR without mismatch (72.66 to 74.56 dB over the corners and seeds) and before calibration at 1% mismatch (48.71 to 63.23 dB), in the same CI run. Four planted faults are `[[fault]]` entries of `signoff/coutrim.toml`, and the CI run caught all four: the +0.2 V comparator with its threshold inputs swapped (`tests/faults/comparator_swap.patch`) must fail sndr_cal (63.51 to 66.46 dB over the twelve runs of the patched copy in the CI run), OTA1's Miller capacitors tied to the first-stage outputs, which shorts the nulling resistors (`tests/faults/ota1_rz_short.patch`), must fail pm_ota1 (36.4 to 50.3 degrees at -20 C in scratch runs of the loop deck), the 10% long unit resistor must fail dac_spread, and the wrong LFSR tap (`tests/faults/lfsr_tap.patch`) must fail the logic bench.
 
-Both OTAs regulate their output common mode to the unloaded tap CM, so the VCM pin can be loaded by the input driver. The pin's buffer has an NMOS output stage on VSSA, so VDDA reaches the pin only through its output conductance. In the same CI run its output resistance at DC is 130 to 200 Ohm (vcm_load.zout_ohm), 2 uA drawn or sunk at the pin moves no comparator trip point by more than 1e-8 mV, and the buffer keeps 73.1 degrees of margin at 50 pF at worst (bias_loops, fast, 105 C). A closed-loop .ac of the bias block on the tree of commit 781aa1f, outside the sign-off, reads 0.9 to 2.8 kOhm at 300 kHz with 0 to 50 pF on the pin, and -56.7 dB from VDDA to the pin at worst. The pin is designed for 2 uA either way and 0 to 50 pF. The supply-rejection rows above are measured with the input driver centred on the pin (its DC sources follow the pin, which carries 50 pF); `signoff sim` runs of commit 781aa1f with the input held on ideal 0.9 V sources instead differ by at most 0.1 dB. OTA1's nulling resistor is now 3.5 kOhm, which brings its loop to 67.9 degrees at worst on the schematic, against the 60 degrees that the project row pm_ota1_margin keeps for the drawn cell.
+Both OTAs regulate their output common mode to the unloaded tap CM, so the VCM pin can be loaded by the input driver. The pin's buffer has an NMOS output stage on VSSA, so VDDA reaches the pin only through its output conductance. In the same CI run its output resistance at DC is 130 to 200 Ohm (vcm_load.zout_ohm), 2 uA drawn or sunk at the pin moves no comparator trip point by more than 1e-8 mV, and the buffer keeps 71.6 degrees of margin at 50 pF at worst (bias_loops, fast, 105 C). The bias loops are cut by double injection: each loop is built twice and cut at the same amplifier gate, once by a series voltage source and once by a shunt current source, so that both sides keep their loading; the reference drivers keep 63.4 degrees (VREFP, fast, 105 C) and 71.2 degrees (VREFN) at worst, with a 117 fF capacitor across each upper resistor of their sense dividers (`doc/notes/refbuf-tap-pole.md`). A closed-loop .ac of the bias block on the tree of commit 781aa1f, outside the sign-off, reads 0.9 to 2.8 kOhm at 300 kHz with 0 to 50 pF on the pin, and -56.7 dB from VDDA to the pin at worst. The pin is designed for 2 uA either way and 0 to 50 pF. The supply-rejection rows above are measured with the input driver centred on the pin (its DC sources follow the pin, which carries 50 pF); `signoff sim` runs of commit 781aa1f with the input held on ideal 0.9 V sources instead differ by at most 0.1 dB. OTA1's nulling resistor is now 3.5 kOhm, which brings its loop to 67.9 degrees at worst on the schematic, against the 60 degrees that the project row pm_ota1_margin keeps for the drawn cell.
 
-The calibration logic synthesises to 5,916 sky130_fd_sc_hd cells, down from 11,155, with the same SEL, SWAP and Y_CAL on every case of the logic bench. In the same CI run the flow gave 84,624 um² of cells in a 195,600 um² core and 2.00 mW at 20.48 MHz (report_power at the typical corner, every net toggling on 0.11 of the cycles, the mean of a zero-delay simulation of the logic bench), and took 14.7 minutes on eight cores shared with the project benches.
+The calibration logic synthesises to 6,056 sky130_fd_sc_hd cells (5,916 before its estimator took the corrected word), and the logic bench finds SEL, SWAP, Y_CAL and the store equal to the model's on every case. In the same CI run the flow gave 86,468 um² of cells in a 200,070 um² core and 2.10 mW at 20.48 MHz (report_power at the typical corner, every net toggling on 0.11 of the cycles, the mean of a zero-delay simulation of the logic bench), and took 10.7 minutes on eight cores shared with the project benches; alone on the eight cores (`signoff sim` of the flow on the tree of 345ca95) it took 7.3 minutes.
 
 Figures marked pending or missed are listed with their reasons and attempts in `signoff/pending`.
 

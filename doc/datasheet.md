@@ -48,30 +48,31 @@ The calibration logic coutrim_cal runs on VDDD:
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C). Min and max are the smallest and largest value over the three corners, and over their mismatch samples where the row has them; typ is tt. Figures come from the CI run of commit 0879a35 (started 22:31 UTC on 21 December 2026) unless the row names another run. The source says what was simulated: the model (the Python model of errors and noise with its block figures simulated at the same corner), the schematic (transistors of every block, with estimated wire loads), or extracted (the drawn outer DAC core from Magic's extraction with wire capacitance, the rest schematic).
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C). Min and max are the smallest and largest value over the three corners, and over their mismatch samples where the row has them; typ is tt. Figures come from the CI run of commit 8e715c3 (started 05:22 UTC on 22 December 2026) unless the row names another run. The source says what was simulated: the model (the Python model of errors and noise with its block figures simulated at the same corner), the schematic (transistors of every block, with estimated wire loads), or extracted (the drawn outer DAC core from Magic's extraction with wire capacitance, the rest schematic).
 
 | Parameter | Min | Typ | Max | Unit | Source | Conditions |
 |---|---|---|---|---|---|---|
-| Calibrated SNDR, 1% unit mismatch | 72.35 | 73.14 | 73.73 | dB | model | -3 dBFS at 80.3 kHz, 320 kHz band, eight frames, noise from .noise at 105 C, 4 seeds a corner; typ is the mean at tt |
-| Mismatch-free less calibrated SNDR, 2% mismatch | -0.33 | 0.74 | 2.02 | dB | model | as above; scatters by about 1 dB with the trajectory (see Calibration) |
-| SNDR without mismatch | 72.79 | 73.77 | 74.00 | dB | model | as above, calibration off |
-| SNDR before calibration, 1% mismatch | 48.54 | 54.81 | 65.20 | dB | model | as above, calibration off |
-| Largest miss of a stored error after eight frames, 1% mismatch | 198 | 313 | 427 | ppm of a unit | model | errors less their mean |
-| Short-record SNDR | 75.32 | 77.73 | 77.73 | dB | extracted | whole modulator, -3 dBFS at fs/256, 256 cycles, sinc3 of 32 and a sine fit |
+| Calibrated SNDR, 1% unit mismatch | 72.11 | 73.32 | 73.83 | dB | model | -3 dBFS at 80.3 kHz, 320 kHz band, eight frames, noise from .noise at 105 C, 4 seeds a corner; typ is the mean at tt |
+| Mismatch-free less calibrated SNDR, 2% mismatch | -0.56 | 0.53 | 1.79 | dB | model | as above; scatters by about 1 dB with the trajectory, and one stored draw reads up to 2.29 dB (see Calibration) |
+| SNDR without mismatch | 72.66 | 73.77 | 74.56 | dB | model | as above, calibration off |
+| SNDR before calibration, 1% mismatch | 48.71 | 54.47 | 63.23 | dB | model | as above, calibration off |
+| Largest miss of a stored error after eight frames, 1% mismatch | 178 | 300 | 424 | ppm of a unit | model | stored errors against the static unit errors, less their mean |
+| Short-record SNDR | 77.62 | 77.62 | 77.75 | dB | extracted | whole modulator, -3 dBFS at fs/256, 256 cycles, sinc3 of 32 and a sine fit |
 | Analog supply power |  | 2.06 |  | mW | extracted | tt, running at -3 dBFS, VCM pin unloaded |
-| Calibration logic power |  | 2.00 |  | mW | flow | coutrim_cal at 20.48 MHz on VDDD, typical Liberty, every net toggling on 0.11 of the cycles |
-| Calibration logic area |  | 0.085 |  | mm² | flow | 5,916 sky130_fd_sc_hd cells; 0.196 mm² of core at 40% utilisation |
-| Supply rejection at 300 kHz, 4 units high | 63.70 | 71.01 | 79.27 | dB | extracted | input-referred, input driver centred on the VCM pin with 50 pF on it, 8 mismatch samples at -20 C and 105 C; min is the worst sample, typ the mean at tt |
-| Supply rejection at 300 kHz, 6 or 1 units high | 52.49 | 58.08 |  | dB | extracted | as above |
+| Calibration logic power |  | 2.10 |  | mW | flow | coutrim_cal at 20.48 MHz on VDDD, typical Liberty, every net toggling on 0.11 of the cycles |
+| Calibration logic area |  | 0.086 |  | mm² | flow | 6,056 sky130_fd_sc_hd cells; 0.200 mm² of core at 40% utilisation |
+| Supply rejection at 300 kHz, 4 units high | 63.32 | 71.02 | 78.76 | dB | extracted | input-referred, input driver centred on the VCM pin with 50 pF on it, 8 mismatch samples at -20 C and 105 C; min is the worst sample, typ the mean at tt |
+| Supply rejection at 300 kHz, 6 or 1 units high | 52.70 | 58.07 |  | dB | extracted | as above |
 | Phase margin, OTA1 loop | 67.9 | 76.2 | 88.3 | deg | extracted | in the first integrator with its loads, -20 C and 105 C, 0 and +-0.6 V out |
 | Phase margin, OTA2 loop | 64.2 | 71.5 | 77.7 | deg | schematic | in the second integrator with its loads |
 | Phase margin, CMFB loops | 72.9 |  |  | deg | extracted | both integrators |
-| Phase margin, VCM buffer | 73.1 | 74.8 |  | deg | schematic | 50 pF and 2 uA either way on the pin, -20 C and 105 C (within pm_bias, whose worst loop is 61.0 degrees) |
+| Phase margin, reference drivers | 63.4 | 65.5 | 76.7 | deg | schematic | VREFP and VREFN loops in the bias block with its loads, cut at the sense gate by double injection (both sides loaded), -20 C and 105 C |
+| Phase margin, VCM buffer | 71.6 | 74.8 |  | deg | schematic | 50 pF and 2 uA either way on the pin, -20 C and 105 C, by double injection (within pm_bias, whose worst loop is 63.4 degrees) |
 | VCM output resistance, DC | 130 | 153 | 200 | Ohm | schematic | 2 uA drawn and sunk at the pin |
 | VCM output impedance at 300 kHz | 0.9 | 1.6 | 2.8 | kOhm | schematic | 0 to 50 pF on the pin, -20 C and 105 C, typ at 27 C with 50 pF; closed-loop .ac of the bias block outside the sign-off, on the tree of commit 781aa1f |
 | VDDA to VCM pin at 300 kHz |  | -63.2 | -56.7 | dB | schematic | 50 pF and 0 or 2 uA either way on the pin, -20 C and 105 C, typ at 27 C; closed-loop .ac as above |
 | Spread of the eight outer unit currents, one sample each | 0.051 | 0.092 | 0.133 | % | extracted | 30 mismatch samples at tt |
-| Comparator offset, sigma of 30 samples | 3.4 |  | 5.0 | mV | schematic | each of the seven comparators, tt |
+| Comparator offset, sigma of 30 samples | 3.6 |  | 4.5 | mV | schematic | each of the seven comparators, tt |
 | Comparator trip offset, input common mode 50 mV off the ladder's | 4.6 | 5.8 | 7.8 | mV | schematic | worst of the seven comparators, no mismatch |
 | Model against transistors, DC mean code |  |  | 0.0156 | LSB | model and extracted | 128 cycles at five DC inputs, worst |
 | Model against transistors, sine block means |  |  | 0.0625 | LSB | model and extracted | four 32-cycle blocks of -3 dBFS at fs/256 |
@@ -83,7 +84,7 @@ The thermal noise is an estimate. ngspice has no periodic noise analysis and its
 
 Each frame takes the seven units in turn for 2^20 cycles each (0.36 s at 20.48 MHz). Each set correlates the corrected output word with the unit's signed swap bit, so it measures what the stored error still misses. The first estimate of a unit is loaded; each later one moves the stored error by 1/n of itself up to sixteen frames and by 1/16 after that, which averages the errors that the sets imply with equal weights. A set in which the code sat at full scale for four cycles is discarded. The calibration therefore stores errors only while the input stays well below full scale. With a -1 dBFS input from power-up it fails: every set is discarded and no error is stored. The correction uses the seven errors less their mean, so the spare's own error is a gain error of the channel, and sixteen taps of the loop's outer-DAC-to-code response.
 
-With a -3 dBFS tone the largest miss of a stored error, taken less the mean of the misses, is 198 to 427 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run. At 2% mismatch the calibrated SNDR is within 1.62 dB of the mismatch-free loop on eleven of them and 2.02 dB below it on one (tt, mismatch sample 3), against the 2 dB of row cal_loss_2pct. The model's record is taken while the calibration goes on, so a run gives one trajectory: the same blocks on other trajectories moved the loss at 2% by about 1 dB, and one sample's blocks (small OTA1 offset) lose 1.6 to 3.2 dB at slow. That sample is in the pending list, and the cause is not yet found. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit 22be93e, 03:21 UTC on 22 December 2026).
+With a -3 dBFS tone the largest miss of a stored error against the static unit errors, taken less the mean of the misses, is 178 to 424 ppm of a unit after eight frames at 1% mismatch over the twelve model runs of the CI run. Because each set measures what the correction still leaves, the stored errors settle where the corrected word keeps nothing of the swap, which is not exactly the static errors. At 2% mismatch the calibrated SNDR is within -0.56 to 1.79 dB of the mismatch-free loop on the twelve runs, against the 2 dB of row cal_loss_2pct. The model's record is taken while the calibration goes on, so a run gives one trajectory, and the loss at 2% moves by about 1 dB between trajectories of the same blocks. One stored draw (slow sample 3 of an earlier tree, OTA1 offset -0.095 mV, whose mismatch-free reference sits about 1 dB above its usual value) reads 0.90 to 2.29 dB over eight trajectories, the project row cal_loss_case in the pending list; with the true errors loaded the same draw loses up to 1.88 dB, from OTA1's nonlinearity and the DAC's dynamic errors acting on the unit errors. The curves below come from one model run at tt without kit mismatch (`make datasheet` on the tree of commit 22be93e, 03:21 UTC on 22 December 2026).
 
 ![Largest miss of a stored error against frames](plots/convergence.png)
 
